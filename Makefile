@@ -1,0 +1,41 @@
+# CFIA readout amplifier: tables, logic, benches and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+
+GMID = build/gmid/nmos_tt.csv
+LOGIC = build/logic/cfia_trim_sar.vvp
+
+.PHONY: all build gmid logic burst pytest signoff test clean
+
+all: burst
+
+build: gmid logic
+
+gmid: $(GMID)
+
+$(GMID): cfia/gmid.py cfia/kit.py signoff/cfia.limits.toml
+	$(PYTHON) -m cfia.gmid
+
+logic: $(LOGIC)
+
+# the co-simulation image, and a synthesis check of the RTL alone
+$(LOGIC): logic/cfia_trim_sar.sv bench/cfia_trim_sar_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ bench/cfia_trim_sar_cosim.sv logic/cfia_trim_sar.sv
+	yosys -q -p "read_slang logic/cfia_trim_sar.sv; synth -top cfia_trim_sar; check -assert" -l build/logic/synth.log
+
+burst: build
+	$(SIGNOFF) sim signoff/cfia.toml burst --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run signoff/cfia.toml -j $(JOBS)
+
+test: build pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+* CFIA readout amplifier: closed-loop bandwidth, 10 pF on each output
+.include bench/amp_static.sp
+.include bench/code_middle.sp
+vpd pd 0 0
+vcal cal 0 0
+vsig sig 0 dc 0 ac 1
+
+.ac dec 40 100 100meg
+.control
+run
+let gain = vdb(outp, outn)
+let low = gain[0]
+let corner = low - 3
+meas ac bw when gain=$&corner fall=1
+let bw_khz = bw / 1e3
+let gain_db = low
+print bw_khz gain_db
+.endc
+.end

@@ -1,0 +1,1 @@
+"""CFIA readout amplifier: measurement, tables and model."""

@@ -1,0 +1,68 @@
+* Folded-cascode summing stage with Miller-compensated class-A outputs
+.subckt cfia_summing fp fn outp outn cmc vdd vss ibn ibp pd pdb
+
+* bias references
+xmbn ibn ibn vss vss sg13_hv_nmos w=8u l=2u ng=2
+* gm/ID 10 at L 2u, 5 uA unit
+xmbp ibp ibp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
+* gm/ID 15 at L 1u, 5 uA unit, so the folding sources keep 0.2 V
+
+* PMOS cascode bias, triode device sets the folding-source drop
+xmqt qr vbpc vdd vdd sg13_hv_pmos w=8u l=4u
+xmqd vbpc vbpc qr vdd sg13_hv_pmos w=20u l=0.5u ng=2
+* cascode density at 5 uA
+xmqs vbpc ibn vss vss sg13_hv_nmos w=8u l=2u ng=2
+
+* NMOS cascode bias
+xmrs vbnc ibp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
+xmrd vbnc vbnc nr vss sg13_hv_nmos w=12u l=1u ng=2
+* cascode density at 5 uA
+xmrt nr vbnc vss vss sg13_hv_nmos w=2u l=4u
+
+* folding sources
+xmfp fp ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
+* 50 uA, ten units, for both M3 currents, the offset pair and the cascode
+xmfn fn ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
+
+* PMOS cascodes down to the summing nodes
+xmcp xp vbpc fp vdd sg13_hv_pmos w=48u l=0.5u ng=4
+* gm/ID 15 at L 0.45u, 12.5 uA
+xmcn xn vbpc fn vdd sg13_hv_pmos w=48u l=0.5u ng=4
+
+* NMOS cascoded sinks, fixed part and common-mode part
+xmncp xp vbnc np vss sg13_hv_nmos w=28u l=1u ng=4
+* gm/ID 15 at L 1u, 12.5 uA
+xmncn xn vbnc nn vss sg13_hv_nmos w=28u l=1u ng=4
+xmsfp np ibn vss vss sg13_hv_nmos w=12u l=2u ng=3
+* 7.5 uA, one and a half units
+xmsfn nn ibn vss vss sg13_hv_nmos w=12u l=2u ng=3
+xmscp np cmc vss vss sg13_hv_nmos w=8u l=2u ng=2
+* 5 uA at balance, matches the diode in the common-mode amplifier
+xmscn nn cmc vss vss sg13_hv_nmos w=8u l=2u ng=2
+
+* class-A outputs, X on the plus side drives outp
+xmdp outp xp vss vss sg13_hv_nmos w=56u l=1u ng=8
+* gm/ID 12 at L 1u, 50 uA, output pole above 6 fc
+xmdn outn xn vss vss sg13_hv_nmos w=56u l=1u ng=8
+xmlp outp ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
+* 50 uA, ten units
+xmln outn ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
+
+* Miller compensation with nulling resistors
+xrzp xp zp vss rppd w=1u l=20u
+xrzn xn zn vss rppd w=1u l=20u
+xccp zp outp cap_cmim w=35u l=35u
+xccn zn outn cap_cmim w=35u l=35u
+
+* outputs parked low in power-down
+xmpkp outp pd vss vss sg13_hv_nmos w=4u l=0.45u
+xmpkn outn pd vss vss sg13_hv_nmos w=4u l=0.45u
+
+* wire loads
+xwfp fp vss cparasitic c=20f
+xwfn fn vss cparasitic c=20f
+xwxp xp vss cparasitic c=10f
+xwxn xn vss cparasitic c=10f
+xwop outp vss cparasitic c=20f
+xwon outn vss cparasitic c=20f
+.ends cfia_summing
