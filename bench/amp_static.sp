@@ -3,7 +3,8 @@
 .include circuit/cfia.sp
 
 * transients start from a supply ramp, the way the chip powers up
-vsupply vdd 0 dc {vdd} pwl(0 0 5u {vdd})
+.param supply_ramp=5u
+vsupply vdd 0 dc {vdd} pwl(0 0 {supply_ramp} {vdd})
 vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 5u {vdd_logic})
 
 * bridge excited from the analog supply

@@ -21,6 +21,8 @@ cout out 0 5f
 
 .tran 10n 402u
 .control
+* the latch's fast edge stalls gear in some mismatch draws
+option method=trap vntol=1e-5 abstol=1e-10
 run
 let half = v(vdd_logic)[0] / 2
 meas tran flip when v(out)=$&half rise=1 td=2u

@@ -5,7 +5,7 @@ vpd pd 0 0
 vcal cal 0 0
 vsig sig 0 0
 
-.dc vsig -100m 100m 1m
+.dc vsig -150m 150m 1m
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,8 @@
 * bias reference
 xmbp ibp ibp vdd vdd sg13_hv_pmos w=12u l=1u ng=2
 * gm/ID 10 at L 1u, 5 uA unit
-xmbn ibn ibn vss vss sg13_hv_nmos w=8u l=2u ng=2
+xmbn ibn ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
+* gm/ID 10 at L 4u, 5 uA unit
 
 * output common-mode sense
 xrsp outp vcm vss rppd w=0.5u l=390u
@@ -30,8 +31,9 @@ xmp1 cmc vcm s1 s1 sg13_hv_pmos w=12u l=1u ng=2
 xmp2 dump vocm s2 s2 sg13_hv_pmos w=12u l=1u ng=2
 
 * loads, cmc mirrors into the summing-node sinks
-xmdc cmc cmc vss vss sg13_hv_nmos w=8u l=2u ng=2
-xmdd dump dump vss vss sg13_hv_nmos w=8u l=2u ng=2
+* gm/ID 10 at L 4u, 5 uA unit, matches the sinks
+xmdc cmc cmc vss vss sg13_hv_nmos w=16u l=4u ng=2
+xmdd dump dump vss vss sg13_hv_nmos w=16u l=4u ng=2
 
 * wire loads
 xwvcm vcm vss cparasitic c=10f

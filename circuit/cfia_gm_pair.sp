@@ -2,16 +2,18 @@
 .subckt cfia_gm_pair gp gn sp sn fp fn vdd vss ibn ibp
 
 * bias references
-xmbn ibn ibn vss vss sg13_hv_nmos w=8u l=2u ng=2
-* gm/ID 10 at L 2u, 5 uA unit
+xmbn ibn ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
+* gm/ID 10 at L 4u, 5 uA unit
 xmbp ibp ibp vdd vdd sg13_hv_pmos w=12u l=1u ng=2
 * gm/ID 10 at L 1u, 5 uA unit
 
-* common-gate bias, two diodes above ground
+* common-gate bias
 xmcb1 vcg ibp vdd vdd sg13_hv_pmos w=12u l=1u ng=2
 xmcb2 vcg vcg nstack vss sg13_hv_nmos w=12u l=1u ng=2
 * matches the common-gate devices
-xmcb3 nstack nstack vss vss sg13_hv_nmos w=8u l=2u ng=2
+* Triode device, so the input drains sit about 0.45 V above ground instead of one Vgs. With a
+* diode here Gm2's input device left saturation near 0.3 V at the output and the gain rose.
+xmcb3 nstack vcg vss vss sg13_hv_nmos w=1u l=4u
 
 * input devices, own wells on the source nodes
 xm1p d1p gp sp sp sg13_hv_pmos w=160u l=0.45u ng=8
@@ -19,9 +21,9 @@ xm1p d1p gp sp sp sg13_hv_pmos w=160u l=0.45u ng=8
 xm1n d1n gn sn sn sg13_hv_pmos w=160u l=0.45u ng=8
 
 * I1 plus the fold current at the drains
-xmsp d1p ibn vss vss sg13_hv_nmos w=32u l=2u ng=8
-* 20 uA, four units
-xmsn d1n ibn vss vss sg13_hv_nmos w=32u l=2u ng=8
+xmsp d1p ibn vss vss sg13_hv_nmos w=64u l=4u ng=8
+* 20 uA, four units, L 4u so the current holds at 0.45 V drain
+xmsn d1n ibn vss vss sg13_hv_nmos w=64u l=4u ng=8
 
 * local amplifier, non-inverting fold
 xmcp g3p vcg d1p vss sg13_hv_nmos w=12u l=1u ng=2

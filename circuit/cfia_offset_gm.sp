@@ -4,20 +4,21 @@
 * tails, seven quarters of the input current
 * gm/ID 4.5 at L 8u, four 1.25 uA fingers
 xmin ibn_off ibn_off vss vss sg13_hv_nmos w=4u l=8u ng=4
-* seven fingers, 8.75 uA; their mismatch is a trimmed offset
-xmtailp dacn ibn_off vss vss sg13_hv_nmos w=7u l=8u ng=7
-xmtailn dacp ibn_off vss vss sg13_hv_nmos w=7u l=8u ng=7
+* ten fingers, 12.5 uA, so each folding node gives 10 uA less the DAC's mid-code share
+* Their mismatch is an offset the search trims.
+xmtailp dacn ibn_off vss vss sg13_hv_nmos w=10u l=8u ng=10
+xmtailn dacp ibn_off vss vss sg13_hv_nmos w=10u l=8u ng=10
 
 * common-gate pair
 * Current pushed into dacp is taken from the draw on fn, so more current on dacp
 * acts as a positive input. The pair passes the DAC current at unity, so no gm
 * enters the trim step.
-* gm/ID 15 at L 1u, 9 uA in four fingers
+* gm/ID 15 at L 1u, 10 uA in four fingers
 xmp fp bias dacn vss sg13_hv_nmos w=20u l=1u ng=4
 xmn fn bias dacp vss sg13_hv_nmos w=20u l=1u ng=4
 
-* gate bias, replicas at about one thirteenth: source nodes sit one tail Vgs above vss
-xmstack bias bias middle vss sg13_hv_nmos w=1.7u l=1u
+* gate bias, replicas at the common-gate density: source nodes sit one tail Vgs above vss
+xmstack bias bias middle vss sg13_hv_nmos w=1u l=1u
 xmfoot middle middle vss vss sg13_hv_nmos w=0.5u l=8u
 
 * power-down parking

@@ -2,8 +2,8 @@
 .subckt cfia_summing fp fn outp outn cmc vdd vss ibn ibp pd pdb
 
 * bias references
-xmbn ibn ibn vss vss sg13_hv_nmos w=8u l=2u ng=2
-* gm/ID 10 at L 2u, 5 uA unit
+xmbn ibn ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
+* gm/ID 10 at L 4u, 5 uA unit
 xmbp ibp ibp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 * gm/ID 15 at L 1u, 5 uA unit, so the folding sources keep 0.2 V
 
@@ -11,7 +11,15 @@ xmbp ibp ibp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 xmqt qr vbpc vdd vdd sg13_hv_pmos w=8u l=4u
 xmqd vbpc vbpc qr vdd sg13_hv_pmos w=20u l=0.5u ng=2
 * cascode density at 5 uA
-xmqs vbpc ibn vss vss sg13_hv_nmos w=8u l=2u ng=2
+xmqs vbpc ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
+
+* output load bias
+* The loads get their own gate line. On the folding sources' line their drain capacitance
+* coupled the output common mode into the folding currents ten times over, which cancelled
+* the Miller capacitors for the common mode and left that loop near 20 degrees.
+xmld vbpl vbpl vdd vdd sg13_hv_pmos w=12u l=2u
+* gm/ID 8 at L 2u, 5 uA unit, small gate area on the outputs
+xmls vbpl ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
 
 * NMOS cascode bias
 xmrs vbnc ibp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
@@ -21,32 +29,32 @@ xmrt nr vbnc vss vss sg13_hv_nmos w=2u l=4u
 
 * folding sources
 xmfp fp ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
-* 50 uA, ten units, for both M3 currents, the offset pair and the cascode
+* 50 uA, ten units: two M3 currents of 15, the offset pair's 10 and the cascode's 10
 xmfn fn ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
 
 * PMOS cascodes down to the summing nodes
 xmcp xp vbpc fp vdd sg13_hv_pmos w=48u l=0.5u ng=4
-* gm/ID 15 at L 0.45u, 12.5 uA
+* gm/ID 15 at L 0.45u, 10 uA
 xmcn xn vbpc fn vdd sg13_hv_pmos w=48u l=0.5u ng=4
 
 * NMOS cascoded sinks, fixed part and common-mode part
 xmncp xp vbnc np vss sg13_hv_nmos w=28u l=1u ng=4
-* gm/ID 15 at L 1u, 12.5 uA
+* gm/ID 15 at L 1u, 10 uA
 xmncn xn vbnc nn vss sg13_hv_nmos w=28u l=1u ng=4
-xmsfp np ibn vss vss sg13_hv_nmos w=12u l=2u ng=3
-* 7.5 uA, one and a half units
-xmsfn nn ibn vss vss sg13_hv_nmos w=12u l=2u ng=3
-xmscp np cmc vss vss sg13_hv_nmos w=8u l=2u ng=2
+xmsfp np ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
+* 5 uA, one unit, L 4u so the current holds at 0.3 V drain
+xmsfn nn ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
+xmscp np cmc vss vss sg13_hv_nmos w=16u l=4u ng=2
 * 5 uA at balance, matches the diode in the common-mode amplifier
-xmscn nn cmc vss vss sg13_hv_nmos w=8u l=2u ng=2
+xmscn nn cmc vss vss sg13_hv_nmos w=16u l=4u ng=2
 
 * class-A outputs, X on the plus side drives outp
 xmdp outp xp vss vss sg13_hv_nmos w=56u l=1u ng=8
 * gm/ID 12 at L 1u, 50 uA, output pole above 6 fc
 xmdn outn xn vss vss sg13_hv_nmos w=56u l=1u ng=8
-xmlp outp ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
+xmlp outp vbpl vdd vdd sg13_hv_pmos w=120u l=2u ng=10
 * 50 uA, ten units
-xmln outn ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
+xmln outn vbpl vdd vdd sg13_hv_pmos w=120u l=2u ng=10
 
 * Miller compensation with nulling resistors
 xrzp xp zp vss rppd w=1u l=20u

@@ -1,15 +1,15 @@
 * cfia signal path, closed loop with ideal bias currents
 
 * supplies, one per block to split the currents
-vsup vdd 0 {vdd}
-vcore vdd_core 0 {vdd}
-vsum vdd_sum 0 {vdd}
-vcmfb vdd_cmfb 0 {vdd}
-vbias vdd_bias 0 {vdd}
+vsup vdd 0 dc {vdd} pwl(0 {vdd})
+vcore vdd_core 0 dc {vdd} pwl(0 {vdd})
+vsum vdd_sum 0 dc {vdd} pwl(0 {vdd})
+vcmfb vdd_cmfb 0 dc {vdd} pwl(0 {vdd})
+vbias vdd_bias 0 dc {vdd} pwl(0 {vdd})
 vpd pd 0 pwl(0 0)
-vpdb pdb 0 pwl(0 {vdd})
+vpdb pdb 0 dc {vdd} pwl(0 {vdd})
 vcal cal 0 0
-vcalb calb 0 {vdd}
+vcalb calb 0 dc {vdd} pwl(0 {vdd})
 
 * bridge, 175 ohm a side around vdd/2
 vcm cmin 0 {vdd/2}
@@ -28,11 +28,13 @@ xcmfb outp outn cmc vdd_cmfb 0 ibn_cm ibp_cm pd pdb cfia_cmfb
 cloadp outp 0 10p
 cloadn outn 0 10p
 
-* common-mode draw of the offset pair
-ioff vdd_bias noff pwl(0 7.5u)
-xoffd noff noff 0 0 sg13_hv_nmos w=8u l=2u
-xoffp fp noff 0 0 sg13_hv_nmos w=8u l=2u
-xoffn fn noff 0 0 sg13_hv_nmos w=8u l=2u
+* tails of the offset pair, 10 uA from each folding node
+ioffp fp 0 pwl(0 10u)
+ioffn fn 0 pwl(0 10u)
+
+* outputs pushed to the rail during a restart
+ipushp vdd_bias outp pwl(0 0)
+ipushn vdd_bias outn pwl(0 0)
 
 * bias currents
 iin vdd_bias ibn_in pwl(0 5u)
@@ -83,23 +85,27 @@ let vsg_m1_in = v(xcore.s1p) - v(gp)
 echo "vsg_m1_in = $&vsg_m1_in"
 let summing_node = v(xsum.xp)
 echo "summing_node = $&summing_node"
+let vd1_m1_fb = v(xcore.xgm2.d1p)
+echo "vd1_m1_fb = $&vd1_m1_fb"
+let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(xcmfb.vocm))
+echo "cm_error_mv = $&cm_error_mv"
 
 * gain and swing from a dc sweep, vdp is half the differential input
-dc vdp -0.05 0.05 0.0005
+dc vdp -0.06 0.06 0.0005
 let vout = v(outp) - v(outn)
-let gain = (vout[160] - vout[40])/0.12
+let gain = (vout[180] - vout[60])/0.12
 echo "gain = $&gain"
 let slope = deriv(vout)/2
-let centre = slope[100]
+let centre = slope[120]
 let inside = abs(slope/centre - 1) lt 0.01
-let top = 100
-while top lt 200
+let top = 120
+while top lt 240
   if inside[top+1] eq 0
     break
   end
   let top = top + 1
 end
-let bottom = 100
+let bottom = 120
 while bottom gt 0
   if inside[bottom-1] eq 0
     break
@@ -146,9 +152,9 @@ let out_amplitude = fundamental
 echo "thd_out_amplitude = $&out_amplitude"
 alter @vsine[sin] = [ 0 0 10k ]
 
-* +-100 mV steps and release
-let hundred = 0.05
-alter @vstep[pwl] = [ 0 0 1u 0 1.002u $&hundred 6u $&hundred 6.002u 0 11u 0 11.002u -$&hundred 16u -$&hundred 16.002u 0 ]
+* +-150 mV overload steps and release
+let overload = 0.075
+alter @vstep[pwl] = [ 0 0 1u 0 1.002u $&overload 6u $&overload 6.002u 0 11u 0 11.002u -$&overload 16u -$&overload 16.002u 0 ]
 tran 5n 21u 0 20n
 let vout = v(outp) - v(outn)
 meas tran step_high find vout at=5.9u
@@ -162,10 +168,13 @@ if abs(release_low) gt abs(release_high)
   let release_mv = 1e3*abs(release_low)
 end
 echo "release_mv = $&release_mv"
+meas tran overload_outp_max max v(outp)
+echo "overload_outp_max = $&overload_outp_max"
 alter @vstep[pwl] = [ 0 0 ]
 
 * wake-up, bias from zero and pd falling at 1 us, +60 mV input
 let supply = v(vdd)[0]
+set supply_value = "$&supply"
 let input = 0.03
 alter @vdp[dc] = $&input
 alter @vpd[pwl] = [ 0 $&supply 1u $&supply 1.002u 0 ]
@@ -178,11 +187,13 @@ alter @iin_p[pwl] = [ 0 0 1u 0 1.002u 5u ]
 alter @ifb_p[pwl] = [ 0 0 1u 0 1.002u 5u ]
 alter @isum_p[pwl] = [ 0 0 1u 0 1.002u 5u ]
 alter @icm_p[pwl] = [ 0 0 1u 0 1.002u 5u ]
-alter @ioff[pwl] = [ 0 0 1u 0 1.002u 7.5u ]
+alter @ioffp[pwl] = [ 0 0 1u 0 1.002u 10u ]
+alter @ioffn[pwl] = [ 0 0 1u 0 1.002u 10u ]
 tran 5n 21u 0 20n
 let vout = v(outp) - v(outn)
 let final = vout[length(vout)-1]
 echo "wake_final = $&final"
+set final_value = "$&final"
 let band = 0.001*abs(final)
 let outside = abs(vout - final) gt band
 let index = vector(length(vout))
@@ -207,5 +218,42 @@ echo "i_summing_ua = $&i_summing_ua"
 echo "i_cmfb_ua = $&i_cmfb_ua"
 echo "i_active_ua = $&i_active_ua"
 echo "i_pd_na = $&i_pd_na"
+
+* bias restart with pd low, all nodes from zero
+alter @vpd[pwl] = [ 0 0 ]
+alter @vpdb[pwl] = [ 0 $supply_value ]
+tran 10n 30u 0 20n uic
+let vout = v(outp) - v(outn)
+let restart_error_mv = 1e3*(vout[length(vout)-1] - $final_value)
+echo "restart_error_mv = $&restart_error_mv"
+
+* the same with the outputs pushed to the rail until 5 us
+alter @ipushp[pwl] = [ 0 200u 5u 200u 5.01u 0 ]
+alter @ipushn[pwl] = [ 0 200u 5u 200u 5.01u 0 ]
+tran 10n 30u 0 20n uic
+let vout = v(outp) - v(outn)
+let parked_error_mv = 1e3*(vout[length(vout)-1] - $final_value)
+echo "parked_error_mv = $&parked_error_mv"
+alter @ipushp[pwl] = [ 0 0 ]
+alter @ipushn[pwl] = [ 0 0 ]
+
+* supply ramp from zero in 20 us with the bias following and pd low
+alter @vsup[pwl] = [ 0 0 20u $supply_value ]
+alter @vcore[pwl] = [ 0 0 20u $supply_value ]
+alter @vsum[pwl] = [ 0 0 20u $supply_value ]
+alter @vcmfb[pwl] = [ 0 0 20u $supply_value ]
+alter @vbias[pwl] = [ 0 0 20u $supply_value ]
+alter @vcalb[pwl] = [ 0 0 20u $supply_value ]
+alter @vpd[pwl] = [ 0 0 ]
+alter @vpdb[pwl] = [ 0 0 20u $supply_value ]
+foreach source iin ifb isum icm iin_p ifb_p isum_p icm_p
+  alter @$source[pwl] = [ 0 0 20u 5u ]
+end
+alter @ioffp[pwl] = [ 0 0 20u 10u ]
+alter @ioffn[pwl] = [ 0 0 20u 10u ]
+tran 10n 50u 0 20n uic
+let vout = v(outp) - v(outn)
+let supply_up_error_mv = 1e3*(vout[length(vout)-1] - $final_value)
+echo "supply_up_error_mv = $&supply_up_error_mv"
 .endc
 .end
