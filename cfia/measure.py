@@ -208,6 +208,9 @@ def burst_command(args) -> None:
 def dc_command(args) -> None:
     wave = read_wave(run_dir() / args.wave)
     vin, vout = column(wave, args.stimulus), column(wave, args.output)
+    if args.after is not None:
+        later = wave["time"] > args.after
+        vin, vout = vin[later], vout[later]
     print(f"gain = {transfer_gain(vin, vout, args.span):.5f}")
     print(f"swing_vpp = {linear_swing(vin, vout):.4f}")
 
@@ -241,6 +244,7 @@ def main(argv=None) -> int:
     dc = commands.add_parser("dc", help="gain and linear swing of a DC transfer")
     dc.add_argument("wave")
     dc.add_argument("--span", type=float, default=0.06, help="gain between -span and +span of input, V")
+    dc.add_argument("--after", type=float, help="for a transient ramp: use only points after this time, s")
     dc.add_argument("--output", default="vout")
     dc.add_argument("--stimulus", default="vin")
     dc.set_defaults(run=dc_command)

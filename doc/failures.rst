@@ -103,3 +103,15 @@ Operating point in the zero-current state
 Supply current read 9.8 mA
   The first current bench measured the supply that also excites the 350 ohm bridge. The amplifier's own current
   is now read through a 0 V source in its supply pin: 352 uA active and 52 nA in power-down at tt.
+
+DC sweeps stalled under mismatch and at ss_cold
+  The dc and trim benches first swept the input and the code as DC analyses. At ss_cold and in most mismatch
+  draws each point fell back to a transient operating point, some runs stopped with a time step too small, and
+  one 301-point sweep took over ten minutes. Both benches are now transients that start from the supply ramp: the
+  input ramps at 1 mV/us, which moves the output by a constant lag and leaves gain and incremental gain alone, and
+  the code counts up one step every 1.5 us. A first staircase made of arithmetic sources jumped without edges and
+  stopped the transient at its first step, so the bits are now pulse sources with 2 ns edges.
+
+Comparator runs stopped with rshunt
+  A global rshunt of 1e12 ohm, added to help the amplifier's operating point, made the comparator's transient
+  stop with a time step too small in one draw of twenty with gear, and four with trap. Without it every draw ran.

@@ -226,3 +226,16 @@ def test_linear_swing_fails_on_a_short_sweep():
     vin = np.linspace(-0.01, 0.01, 21)
     with pytest.raises(MeasureError, match="ends before"):
         measure.linear_swing(vin, 16 * vin)
+
+
+def test_dc_command_drops_the_settling_before_a_ramp(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 320e-6, 3201)
+    vin = np.clip(-0.15 + (time - 20e-6) * 1e3, -0.15, 0.15)
+    vout = 1.4 * np.tanh(16 * vin / 1.4)
+    vout[time < 20e-6] = np.linspace(-3, 3, np.count_nonzero(time < 20e-6))
+    write_wave(tmp_path / "dc.txt", ["time", "vin", "vout"], time, vin, vout)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["dc", "dc.txt"]) == 1
+    assert measure.main(["dc", "dc.txt", "--after", "20.5e-6"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["swing_vpp"]) == pytest.approx(2 * 1.4 * 0.1, rel=0.05)
