@@ -59,15 +59,17 @@ are listed in ``signoff/pending``.
      - The top stack at ss_cold needs 3.05 V at outp = 1.6 V, and the plan gave the folding node two voltages.
      - costs output_swing and THD margin at ss_cold
      - One folding-node voltage, input devices at gm/ID about 20, VOCM = vdd/3.
-     - dc bench (gain, swing_vpp). Printing the Vsd of M3, the folding source and Gm2's input device at
-       +-0.6 V a side is not added yet.
+     - dc bench (gain, swing_vpp). The signal path's block bench prints the Vsd of M3, the folding source and
+       Gm2's input device (at ss_cold: 0.50 and 1.02 V across M3, 0.28 V across the folding source); the top-level
+       dc bench does not print them at +-0.6 V a side yet.
    * - R7
      - The loop crossover is 1/(pi R2 Cc), twice the plan's, and the third harmonic at 30 kHz sees less loop
        gain than budgeted, so THD reaches -59.2 dB at ss_cold.
      - blocks thd at ss_cold
      - Cc of about 1.9 pF for a crossover near 1 MHz, output pole above 6 fc.
-     - loops bench prints pm_main_deg, the crossover (948 kHz at tt) and the loop gain at 30 kHz (30.0 dB at tt);
-       thd at every corner.
+     - loops bench prints pm_main_deg, the crossover and the loop gain at 30 kHz; it needs the amplifier's DC
+       operating point, which does not converge yet (pending). The signal path's block bench gives 86.4 degrees,
+       947 kHz and 30.0 dB at tt, 795 kHz and 28.5 dB at ss_cold. thd at every corner.
    * - R8
      - The CPU count left out the THD and model runs, the faults, the core's DRC, LVS and extraction, and the
        flow.
@@ -91,10 +93,12 @@ are listed in ``signoff/pending``.
      - At ss_cold a large input, or a wake-up from outputs parked high, can starve Gm2's input device and latch
        the loop at the rail.
      - blocks function after an overload
-     - Outputs are parked low in power-down, never high. Recovery from overload and from supply-up is being
-       checked on the signal path.
-     - burst (supply-up with pd low, and wake-up) at every corner; the overload runs of the signal path's block
-       bench.
+     - Outputs are parked low in power-down, never high. The transconductor's input-device drains were lowered
+       to about 0.45 V so that Gm2's low side keeps saturation, which also gives 3.2 to 3.8 Vpp of linear swing.
+       No clamp was needed on the schematic.
+     - burst (supply-up with pd low, then wake-up) at every corner. The signal path's block bench recovers from a
+       +-150 mV overload, from a bias restart with pd low and from outputs forced to the rail, at tt, ss_cold and
+       ff_hot. The whole amplifier has no overload bench yet.
    * - S3
      - The offset drifts after the single trim: a 0.3% mismatch in the folding sources gives 0.8 mV of offset
        that moves about 180 uV between 27 C and the ends of the range, which the budget does not hold.

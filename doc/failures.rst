@@ -115,3 +115,23 @@ DC sweeps stalled under mismatch and at ss_cold
 Comparator runs stopped with rshunt
   A global rshunt of 1e12 ohm, added to help the amplifier's operating point, made the comparator's transient
   stop with a time step too small in one draw of twenty with gear, and four with trap. Without it every draw ran.
+
+Operating point found at vdd = 0
+  When gmin and source stepping fail, ngspice's last resort is a transient operating point, which reads the
+  supply's pwl at time zero, 0 V. The ac bench then reported -221 dB of gain at tt and -369 dB at ss_cold
+  instead of a failed operating point. Source stepping itself breaks at about 20 mV of supply with the real
+  bias, and without rshunt the nodes inside the R1 and R2 chains and the CMFB sense node have no DC path while
+  the devices around them are off. This is open: the ac, noise and loops benches have no figure yet.
+
+Static start-up in the bias block
+  A weak pull-up, a 1:200 copy of the supply-sense diode, holds the start node high while the core is dead, and
+  the running core's clear device pulls it low, leaving 30 to 50 nA. In the bias block's own bench the operating
+  point then lands in the running state at every corner with no nodeset, and a dead core restarts in 10 to 26 us
+  with a steady supply. Without the 0.2 pF start capacitor the kick ended too early and ready rose at about 1 V
+  on the supply ramp, so the capacitor stays. The whole amplifier's operating point still failed with it, so it
+  is not in this build yet.
+
+Time step too small just after the supply ramp at ss_cold
+  At ss_cold the THD run and one of twenty mismatch draws of the dc run stop at 5.8 us, 0.8 us after the 5 us
+  supply ramp ends, and the trim run stops at 33 us, each with ngspice naming the bridge node. The cause is not
+  found yet, and the rows stay open.
