@@ -58,8 +58,9 @@ node's power-down request and the code is held until the next reset.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cfia.toml -j 8` on a clean clone of this
-tree on an 8-core machine (the run of `.ci/run`; the spec check took 3452 s of wall time). All are
+Every figure below comes from one whole `signoff run signoff/cfia.toml -j 8` on a clean clone of commit
+c2bca3d on an 8-core machine (the run of `.ci/run`; the spec check took 3452 s of wall time, with other
+simulations sharing the cores). Later commits changed only documents and the pending list. All are
 schematic simulations: the core is not drawn yet, so nothing is extracted, and no figure comes from a model. The
 table is the run's own `spec/table.md`. Rows that are not measured or not met are listed with their reasons in
 `signoff/pending`, so the verdict is SIGNOFF OPEN, not PASS.
