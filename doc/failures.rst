@@ -40,16 +40,16 @@ Common-mode loop at 21 degrees
 Output common mode 50 mV high, then 0.4 V low
   Each uA of imbalance between the folding current and the sinks moves the output common mode by about 80 mV,
   through the 12.5 uS of the common-mode amplifier. The folding budget first assumed a 7.5 uA draw of the offset
-  pair and the NMOS mirrors lost 3 to 5% at 0.3 to 0.45 V of drain, which left the common mode 50 mV high. The
+  pair and the NMOS mirrors lost 3 to 5% at 0.3 to 0.45 V of drain, which left the common mode 50 mV high (signal path block bench). The
   budget was then set to 10 uA, but the offset pair drew 5.7 uA (its 8.75 uA tails less the DAC's mid-code
-  share), so the common mode fell to 0.70 V at tt and the whole amplifier's swing dropped to 2.07 Vpp at ff_hot.
+  share), so the common mode fell to 0.70 V at tt and the whole amplifier's swing dropped to 2.07 Vpp at ff_hot (dc bench).
   The offset pair's tails are now 12.5 uA, for a draw of about 10 uA a side.
 
 Offset trim
 -----------
 
 Slow DAC wake-up
-  The first DAC's reference diode had 128 units at the unit length and woke in about 23 us, because its 16 pF gate
+  The first DAC's reference diode had 128 units at the unit length and woke in about 23 us in the DAC's block bench, because its 16 pF gate
   line slewed down from vdd at 1.4 uA. A full-scale reference at half the unit length cut this to 7.5 us in the
   block bench.
 
@@ -59,7 +59,7 @@ Offset pair cut off at -40 C
 
 Trim step fell with temperature
   With 1.56 uA of PTAT current in the reference, the step fell 6% from -40 to 85 C, because the Vgs/R loop's
-  Vgs moves about -0.2%/K. Raising the PTAT share to 2.19 uA and lengthening the resistor flattened it to 0.8%.
+  Vgs moves about -0.2%/K. Raising the PTAT share to 2.19 uA and lengthening the resistor flattened it to 0.8% (DAC block bench, operating points at -40, 27 and 85 C).
 
 Half-step cell did not centre the search
   The first DAC had its half-step cell always on. A constant cell only moves the map from code to offset, so a
@@ -73,7 +73,7 @@ Bias, level shifter and comparator
 Comparator offset of 3.3 mV sigma
   A short, wide tail switch ran the input pair in strong inversion with little gain before the latch, so mismatch
   in the small latch devices dominated. A long tail device, larger input and latch devices and 2 um latch lengths
-  brought it to 0.77 mV sigma over 20 draws.
+  brought it to 0.77 mV sigma over 20 draws (comparator block bench).
 
 Comparator's first decision was spurious
   The SR latch started metastable from the operating point, so the first strobe produced a false flip. The
@@ -81,16 +81,16 @@ Comparator's first decision was spurious
 
 ready high with vdd near zero
   The vdd_logic output inverter read its missing vdd-domain input as low. A NOR with a vdd-missing flag still left
-  a window near vdd = 0.65 V at ss_cold where ready rose to 0.74 V. An NMOS follower from vdd_logic, gated by the
+  a window near vdd = 0.65 V at ss_cold where ready rose to 0.74 V (bias block bench). An NMOS follower from vdd_logic, gated by the
   sense node itself, holds ready low until vdd is there.
 
 Bias current 25% low
   The first beta-multiplier resistor came from a square-law estimate and gave 3.8 uA. It was set to 16.5 kohm for
-  5.04 uA at tt.
+  5.04 uA at tt (bias block bench).
 
 ready trip too close to 3.0 V at ff_hot
   The first sense resistor put the trip at 2.94 V at ff_hot, 60 mV under the lowest supply. A 10% smaller
-  resistor gives 2.65 V at ss_cold, 2.76 V at tt and 2.83 V at ff_hot.
+  resistor gives 2.65 V at ss_cold, 2.76 V at tt and 2.83 V at ff_hot (bias block bench).
 
 Whole amplifier
 ---------------
@@ -114,7 +114,7 @@ DC sweeps stalled under mismatch and at ss_cold
 
 Comparator runs stopped with rshunt
   A global rshunt of 1e12 ohm, added to help the amplifier's operating point, made the comparator's transient
-  stop with a time step too small in one draw of twenty with gear, and four with trap. Without it every draw ran.
+  stop with a time step too small in one draw of twenty with gear, and four with trap (comp bench, 20 draws at tt). Without it every draw of that run ran.
 
 Operating point found at vdd = 0
   When gmin and source stepping fail, ngspice's last resort is a transient operating point, which reads the
