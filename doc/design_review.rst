@@ -94,7 +94,8 @@ are listed in ``signoff/pending``.
        the loop at the rail.
      - blocks function after an overload
      - Outputs are parked low in power-down, never high. The transconductor's input-device drains were lowered
-       to about 0.45 V so that Gm2's low side keeps saturation, which also gives 3.2 to 3.8 Vpp of linear swing.
+       to about 0.45 V so that Gm2's low side keeps saturation, which also gives 3.2 to 3.8 Vpp of linear swing
+       (dc bench over the three corners, schematic, in the run behind the README table).
        No clamp was needed on the schematic.
      - burst (supply-up with pd low, then wake-up) at every corner. The signal path's block bench recovers from a
        +-150 mV overload, from a bias restart with pd low and from outputs forced to the rail, at tt, ss_cold and
