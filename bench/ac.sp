@@ -7,7 +7,10 @@ vsig sig 0 dc 0 ac 1
 
 .ac dec 40 100 100meg
 .control
-* A failed operating point falls back to a transient one, which can land in the all-off state and
+* ngspice falls back to a transient operating point when gmin and source stepping fail; with zero
+* step and time that fallback is off, so a failed .op aborts and the run refuses.
+optran 1 1 1 0 0 0
+* A failed operating point, or one in the all-off state,
 * would give a dead amplifier's figures. The run stops there instead.
 let current = 0
 op

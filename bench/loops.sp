@@ -47,9 +47,12 @@ cgate_p returnp 0 1e-18
 cgate_n returnn 0 1e-18
 
 .control
+* ngspice falls back to a transient operating point when gmin and source stepping fail; with zero
+* step and time that fallback is off, so a failed .op aborts and the run refuses.
+optran 1 1 1 0 0 0
 set num_threads=1
 
-* A failed operating point falls back to a transient one, which can land in the all-off state and
+* A failed operating point, or one in the all-off state,
 * would give a dead amplifier's loop gains. The run stops there instead.
 let common = 0
 op

@@ -8,8 +8,11 @@ vsig sig 0 dc 0 ac 1
 * The 1 kHz point is read by index, because ngspice refuses meas on the noise plot.
 .noise v(outp, outn) vsig lin 2 1k 2k
 .control
+* ngspice falls back to a transient operating point when gmin and source stepping fail; with zero
+* step and time that fallback is off, so a failed .op aborts and the run refuses.
+optran 1 1 1 0 0 0
 set num_threads=1
-* A failed operating point falls back to a transient one, which can land in the all-off state and
+* A failed operating point, or one in the all-off state,
 * would give a dead amplifier's figures. The run stops there instead.
 let current = 0
 op

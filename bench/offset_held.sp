@@ -33,6 +33,9 @@ rcode8 l_code8 code8 500
 btemperature temperature 0 v = temper
 
 .control
+* ngspice falls back to a transient operating point when gmin and source stepping fail; with zero
+* step and time that fallback is off, so a failed .op aborts and the run refuses.
+optran 1 1 1 0 0 0
 * Results pass between operating points in shell variables, because each op starts a new plot.
 set refused = 0
 set worst = 0
