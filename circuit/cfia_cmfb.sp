@@ -24,8 +24,9 @@ xcv vocm vss cap_cmim w=20u l=20u
 * degenerated PMOS pair, split tails
 xmt1 s1 ibp vdd vdd sg13_hv_pmos w=12u l=1u ng=2
 xmt2 s2 ibp vdd vdd sg13_hv_pmos w=12u l=1u ng=2
-xrd s1 s2 vss rppd w=0.5u l=78u
-* 40 kohm, sets the loop gain equal to the differential loop
+xrd s1 s2 vss rppd w=0.5u l=312u
+* 160 kohm: 80 kohm a side over a 1/gm of 20 kohm gives 0.4 of the pair's first transconductance,
+* against the sinks' mirror ratio of 2.5, so the loop gain stays what it was with 40 kohm and one unit
 xmp1 cmc vcm s1 s1 sg13_hv_pmos w=12u l=1u ng=2
 * gm/ID 10 at L 1u, 5 uA
 xmp2 dump vocm s2 s2 sg13_hv_pmos w=12u l=1u ng=2

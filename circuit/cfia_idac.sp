@@ -84,4 +84,17 @@ xcref ref vss cparasitic c=20f
 xcsense sense vss cparasitic c=5f
 xcoutp outp vss cparasitic c=10f
 xcoutn outn vss cparasitic c=10f
+* Each weight drain runs to its two steering switches. Without this load a code edge that left both
+* switches off for an instant swung the drain on junction capacitance alone, and the trim transient
+* stopped there with a time step too small.
+xcdrain0 drain0 vss cparasitic c=5f
+xcdrain1 drain1 vss cparasitic c=5f
+xcdrain2 drain2 vss cparasitic c=5f
+xcdrain3 drain3 vss cparasitic c=5f
+xcdrain4 drain4 vss cparasitic c=5f
+xcdrain5 drain5 vss cparasitic c=5f
+xcdrain6 drain6 vss cparasitic c=5f
+xcdrain7 drain7 vss cparasitic c=5f
+xcdrain8 drain8 vss cparasitic c=5f
+xcdrainh drainh vss cparasitic c=5f
 .ends cfia_idac

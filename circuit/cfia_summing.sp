@@ -4,8 +4,9 @@
 * bias references
 xmbn ibn ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
 * gm/ID 10 at L 4u, 5 uA unit
-xmbp ibp ibp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
-* gm/ID 15 at L 1u, 5 uA unit, so the folding sources keep 0.2 V
+xmbp ibp ibp vdd vdd sg13_hv_pmos w=80u l=2u ng=8
+* gm/ID 15 at L 2u, 5 uA unit, so the folding sources keep 0.2 V. At L 1u the ten-unit copy
+* spread by 9% between mismatch draws at ss and -40 C, which the common-mode loop had to absorb.
 
 * PMOS cascode bias, triode device sets the folding-source drop
 xmqt qr vbpc vdd vdd sg13_hv_pmos w=8u l=4u
@@ -22,31 +23,32 @@ xmld vbpl vbpl vdd vdd sg13_hv_pmos w=12u l=2u
 xmls vbpl ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
 
 * NMOS cascode bias
-xmrs vbnc ibp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
+xmrs vbnc ibp vdd vdd sg13_hv_pmos w=80u l=2u ng=8
 xmrd vbnc vbnc nr vss sg13_hv_nmos w=12u l=1u ng=2
 * cascode density at 5 uA
 xmrt nr vbnc vss vss sg13_hv_nmos w=2u l=4u
 
 * folding sources
-xmfp fp ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
+xmfp fp ibp vdd vdd sg13_hv_pmos w=800u l=2u ng=80
 * 50 uA, ten units: two M3 currents of 15, the offset pair's 10 and the cascode's 10
-xmfn fn ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40
+xmfn fn ibp vdd vdd sg13_hv_pmos w=800u l=2u ng=80
 
 * PMOS cascodes down to the summing nodes
 xmcp xp vbpc fp vdd sg13_hv_pmos w=48u l=0.5u ng=4
 * gm/ID 15 at L 0.45u, 10 uA
 xmcn xn vbpc fn vdd sg13_hv_pmos w=48u l=0.5u ng=4
 
-* NMOS cascoded sinks, fixed part and common-mode part
+* NMOS cascoded sinks, all of them common-mode controlled
 xmncp xp vbnc np vss sg13_hv_nmos w=28u l=1u ng=4
 * gm/ID 15 at L 1u, 10 uA
 xmncn xn vbnc nn vss sg13_hv_nmos w=28u l=1u ng=4
-xmsfp np ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
-* 5 uA, one unit, L 4u so the current holds at 0.3 V drain
-xmsfn nn ibn vss vss sg13_hv_nmos w=16u l=4u ng=2
-xmscp np cmc vss vss sg13_hv_nmos w=16u l=4u ng=2
-* 5 uA at balance, matches the diode in the common-mode amplifier
-xmscn nn cmc vss vss sg13_hv_nmos w=16u l=4u ng=2
+* Two and a half units of the common-mode amplifier's diode, 12.5 uA at balance, which centres the
+* output common mode against the summing nodes' inflow of about 11.8 uA at tt. A fixed 5 uA unit
+* beside a one-unit mirror left the loop about 3.6 uA of reach above balance at ss and -40 C, and in
+* two draws of twenty the outputs started and stayed near ground with that loop at its end.
+xmscp np cmc vss vss sg13_hv_nmos w=40u l=4u ng=5
+* L 4u so the current holds at 0.3 V drain
+xmscn nn cmc vss vss sg13_hv_nmos w=40u l=4u ng=5
 
 * class-A outputs, X on the plus side drives outp
 xmdp outp xp vss vss sg13_hv_nmos w=56u l=1u ng=8
