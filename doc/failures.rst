@@ -184,6 +184,17 @@ Whole-amplifier operating point does not converge
   warnings and the bridge node named in the errors are symptoms of a Newton step that already diverged. This
   is open: trim falls back to a 512 us transient, and offset_held, ac, noise and loops have no figure at tt and
   ss_cold.
+  A fourth attempt followed gmin stepping by hand at tt: a conductance to ground on each of the 321 circuit
+  nodes, swept from 1e-2 to 1e-12 S in steps of 0.05 decade as a .dc continuation. It reached the operating
+  point of the transient (365.7 uA, outputs at 1.027 V), but only through jumps of up to 3.3 V in one step:
+  the strobe and pd level shifters flipping near 1e-5 S, the outputs leaving a state held at ground near
+  1.4e-7 S, and ready near 1e-7 S; twice it needed ngspice's own stepping. While the shunts load it, the
+  dead-core flag reads dead and the kick runs, which moves the bias ratios. Each jump is a turning point that
+  gmin stepping cannot follow. Subsets showed the same: the bias with the level shifters and the DAC
+  converges alone; with ideal bias the whole amplifier converges by source stepping at tt but not at
+  ss_cold, where taking out the comparator makes it converge. Removing the output state at ground (the
+  summing sinks, above) did not make the tt point converge. The operating-point benches now switch off
+  ngspice's transient fallback, so a failed .op aborts within seconds instead of landing at zero supply.
 
 Start-up into a full overload stopped at ss_cold
   The dc bench first held its input at -150 mV while the supply ramped. At ss_cold the transient stopped with a
@@ -192,22 +203,33 @@ Start-up into a full overload stopped at ss_cold
   showed nothing out of range. The input now rests at zero during the ramp and then moves to -150 mV before
   the sweep. The cause of the stop is not found, and a start-up into overload at ss_cold stays open.
 
-Trim transient stopped at a code edge at ss_cold
-  The 512-code trim transient at ss_cold stops with a time step too small at exactly 25 us, the rising edge
-  of code0 with code2 already high, with ngspice naming the bridge node. It stopped there with KLU (after
-  13 minutes) and with the default solver alike, and the first cut's trim stopped at 33 us. With the
-  extracted core it also stops at tt, at 109 us, while with the schematic core tt read 34.7 mV of range and
-  136 uV steps. ff_hot reads 34.8 mV and 136.9 uV (extracted core). The cause is not found, and trim stays
-  open at tt and ss_cold.
+Trim transient stopped at a code edge
+  The 512-code trim transient stopped with a time step too small on code edges: at ss_cold at 25 us (code0
+  rising with code2 high), at tt at 109 us, and at 47 us with 20 ns code edges in place of 2 ns. ngspice named
+  the bridge node every time, which did not lead anywhere. With the code level shifters replaced by ideal
+  sources the same deck ran past 25 us, and so it did with the shifters kept and 5 fF on each DAC weight
+  drain: a weight drain's only capacitance was the junctions of its devices, and it swings whenever a code
+  edge turns its two steering switches over. Each weight drain now carries a 5 fF wire load for its run to
+  the two switches, and the trim transient runs to its end at tt (34.7 mV of range, 136 uV steps) and at
+  ss_cold (35.7 mV, 142 uV) (trim bench, extracted core, single runs at each corner). The same load ended
+  the two ff_hot dc draws that stopped at 3.3 us in the supply ramp (the decks of that whole run, rerun with
+  and without it).
 
-Output stuck near zero in two ss_cold draws
-  In the dc ramp at ss_cold two of twenty draws misread the gain (dc bench, 20 draws, extracted core, the whole run behind the README). In
-  sample 20 the output sticks near zero differential while the input moves by about 30 mV, and the
-  input-referred offset is +6 mV before that and -5 mV after it. In sample 16 a 25 mV step sits near zero
-  output. With the ramp four times slower the step in sample 16 moved to another input level, so it is an
-  event in time, not a feature of the DC transfer. Without the comparator the step was the same. The cause
-  is not found. In the whole sign-off run two ff_hot draws (samples 4 and 14) stopped with a time step too
-  small at 3.3 us, during the supply ramp. gain_mismatch stays open.
+Outputs held at ground in two ss_cold draws
+  In the dc ramp at ss_cold two of twenty draws misread the gain (samples 16 and 20, extracted core, the
+  whole run behind the README's CPU table). Their output common mode at zero input was 61 mV and 6 mV.
+  Device currents at that point of sample 20, against sample 1, showed a second stable state: both output
+  drivers in triode with their gates near the folding nodes, and the common-mode amplifier at its end, all
+  of both tails in its diode. The summing nodes' sinks were a fixed unit plus a one-unit copy of that diode,
+  which left the loop about 3.6 uA of reach above balance, while the inflow to the summing nodes spread by
+  about 2 uA sigma over the draws (88 mV of output common mode over the loop's 25 uS). Of the 3.7 uA between
+  the sinks of two draws compared (samples 6 and 20), 3.3 uA came from the ten-unit folding sources, which
+  are mirrored from one L 1u unit. The sinks are now 2.5 units of the diode alone, which puts balance at the
+  inflow and gives the loop about 9 uA of reach; the degeneration goes from 40 to 160 kohm to keep that loop's
+  gain; and the folding mirror moves to L 2u at the same W/L. The dc run over 20 draws at ss_cold then read
+  15.971 to 16.030 with the output common mode 0.86 to 1.09 V, against 0.75 to 0.99 V and the two stuck draws
+  before, and the common-mode loop's phase margin at ff_hot read 56.8 degrees, against 61.8 (dc and loops
+  benches, extracted core, single runs). The same stuck state appears on the way of gmin stepping (below).
 
 Extracted core tripled the burst's cost at ss_cold
   The extracted core has 118 MOS fingers and about 500 coupling capacitors, and the burst at ss_cold took 636 s,
