@@ -120,8 +120,9 @@ are listed in ``signoff/pending``.
        the core runs. ac, noise and loops solve an operating point first and stop at a failed or all-off one.
      - startup at the three corners (start_us). The bias alone converges and lands running at every corner,
        and the whole amplifier at ff_hot. The whole amplifier's operating point at tt and ss_cold still fails
-       (see ``doc/failures.rst``), so bandwidth, the stability rows and offset_held are open there, and trim
-       runs as a 512 us transient instead of an operating-point sweep.
+       (see ``doc/failures.rst``, four attempts), so bandwidth, the stability rows and offset_held are open there,
+       and trim runs as a 512 us transient instead of an operating-point sweep. ac, noise, loops and
+       offset_held switch off ngspice's transient fallback, so the run log shows the failed .op itself.
    * - T2
      - The spec check cost about 12 core-hours, near CI's limit on 8 cores and far past it on 2.
      - blocks every landing on a small machine
@@ -137,8 +138,11 @@ are listed in ``signoff/pending``.
        t = 0. The comparator's SR latch sits behind inverters, so it never sees set and reset together.
      - thd at the three corners, comp over 20 draws at each corner, dc over 20 draws at each corner. A start-up
        straight into a -150 mV overload still stops at ss_cold, and the dc input rests at zero during the ramp.
-       The trim transient still stops at tt (109 us) and ss_cold (25 us), and two ff_hot dc draws stop during
-       the supply ramp.
+       The trim stops on code edges and the two ff_hot dc draws that stopped in the supply ramp came from the
+       DAC's weight drains, which had only junction capacitance; each now has a 5 fF wire load, and trim runs
+       at all three corners and dc over every draw (the whole signoff run of 08ceae0). The two ss_cold dc
+       draws with a gain step were a second state with the outputs at ground, removed by giving the
+       common-mode loop the whole summing-node sink (``doc/failures.rst``).
    * - T4
      - The retention figure read the logic's own registers, and no offset was measured after a wake-up.
      - wake_trim_retained and offset_trimmed could pass with the held code lost

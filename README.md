@@ -58,43 +58,42 @@ node's power-down request and the code is held until the next reset.
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone of commit 6c5e2f7 on an 8-core
-machine, with an empty HOME and no other simulations running: 27.5 minutes of wall time in all, of which the
-spec check of `signoff/cfia.toml` took 1612 s, and the run ended with exit status 0. An earlier whole run of
-bda25af, which differs only in documents and the pending list, gave the same table. Later commits changed
-only documents. The figures are transistor
+Every figure below comes from one whole `signoff run signoff/cfia.toml -j 8` of commit 08ceae0 (the circuit
+of the current main; later commits changed only the pending list and documents) in the working tree on an
+8-core machine, with no other simulations running; its spec check took 1178 s. The figures are transistor
 simulations with the drawn core (`cfia_core`) simulated from its extracted layout and every other block from
 its schematic with estimated wire loads; signoff's own status column calls that "on the schematic", because
 most blocks are. No figure comes from a model. The table is the run's own `spec/table.md`. Rows that are not
 measured or not met are listed with their reasons in `signoff/pending`, so the verdict of `signoff/cfia.toml`
-is SIGNOFF OPEN, not PASS. The drawn core's own configuration, `signoff/core.toml`, ended SIGNOFF PASS in the
-same run: zero DRC errors, LVS matched (68 devices, 12 ports), the degeneration ratio 15.984 to 16.000 over
-the three corners, and the planted layout fault caught by LVS.
+is SIGNOFF OPEN, not PASS. The drawn core's own configuration, `signoff/core.toml`, is unchanged since the
+whole `bash .ci/run` of 6c5e2f7, where it ended SIGNOFF PASS: zero DRC errors, LVS matched (68 devices,
+12 ports), the degeneration ratio 15.984 to 16.000 over the three corners, and the planted layout fault
+caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Burst error after trim and wake-up, typical corner | at most 2 | 0.0455 | % | tt | 0.0455 | 0.0455 | met on the schematic |
-| Burst error after trim and wake-up, of full scale, over the mismatch run | at most 2 | 0.1019 | % | ff_hot sample 3 | 0.0003 | 0.1019 | met on the schematic |
-| Closed-loop gain | at least 15.84, at most 16.16 | 16.002 | V/V | ff_hot | 15.999 | 16.002 | met on the schematic |
-| Closed-loop gain under mismatch | at least 15.84, at most 16.16 |  | V/V |  |  |  | not measured |
-| THD at 10 kHz, 150 mVpp differential in, 10 pF on each output | at most -60 | -87.741 | dB | ff_hot | -94.235 | -87.741 | met on the schematic |
-| THD at 10 kHz, typical corner (stretch) | at most -70 | -94.235 | dB | tt | -94.235 | -94.235 | met on the schematic (stretch) |
-| Differential output swing held within 1% incremental gain | at least 2.4 | 2.7833 | V | ss_cold | 2.7833 | 3.4914 | met on the schematic |
-| Input-referred offset after trim, magnitude, over the mismatch run | at most 500 | 116.72 | uV | ff_hot sample 1 | 7.387 | 116.72 | met on the schematic |
-| Input-referred offset before trim, sigma over the mismatch run (reported) | no limit | 2553.7 | uV | tt, sigma of 10 samples | 2549.4 | 2615.3 | measured on the schematic (stretch) |
-| Offset trim range, input-referred, smaller of the two ends | at least 16 |  | mV |  |  |  | not measured |
-| Largest offset trim step between adjacent codes, input-referred | at most 250 |  | uV |  |  |  | not measured |
+| Burst error after trim and wake-up, typical corner | at most 2 | 0.0486 | % | tt | 0.0486 | 0.0486 | met on the schematic |
+| Burst error after trim and wake-up, of full scale, over the mismatch run | at most 2 | 0.1112 | % | tt sample 10 | 0.0005 | 0.1112 | met on the schematic |
+| Closed-loop gain | at least 15.84, at most 16.16 | 15.998 | V/V | ss_cold | 15.998 | 15.999 | met on the schematic |
+| Closed-loop gain under mismatch | at least 15.84, at most 16.16 | 16.031 | V/V | ff_hot sample 18 | 15.971 | 16.031 | met on the schematic |
+| THD at 10 kHz, 150 mVpp differential in, 10 pF on each output | at most -60 | -96.849 | dB | ff_hot | -99.687 | -96.849 | met on the schematic |
+| THD at 10 kHz, typical corner (stretch) | at most -70 | -99.687 | dB | tt | -99.687 | -99.687 | met on the schematic (stretch) |
+| Differential output swing held within 1% incremental gain | at least 2.4 | 3.3431 | V | ss_cold | 3.3431 | 4.4431 | met on the schematic |
+| Input-referred offset after trim, magnitude, over the mismatch run | at most 500 | 178.9 | uV | ff_hot sample 8 | 9.186 | 178.9 | met on the schematic |
+| Input-referred offset before trim, sigma over the mismatch run (reported) | no limit | 1562.6 | uV | tt, sigma of 10 samples | 1520.8 | 1600.9 | measured on the schematic (stretch) |
+| Offset trim range, input-referred, smaller of the two ends | at least 16 | 34.674 | mV | tt | 34.674 | 35.692 | met on the schematic |
+| Largest offset trim step between adjacent codes, input-referred | at most 250 | 141.96 | uV | ss_cold | 136.08 | 141.96 | met on the schematic |
 | StrongARM comparator input-referred offset, sigma | at most 2 | 0.7022 | mV | ff_hot, sigma of 20 samples | 0.53729 | 0.7022 | met on the schematic |
-| Power-down release to 0.1% settling, over the mismatch run | at most 10 | 3.7095 | us | ss_cold sample 4 | 1.6232 | 3.7095 | met on the schematic |
+| Power-down release to 0.1% settling, over the mismatch run | at most 10 | 3.7441 | us | ss_cold sample 2 | 1.4146 | 3.7441 | met on the schematic |
 | Trim code bits changed across power-down and wake-up, over the mismatch run | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
 | -3 dB bandwidth, 10 pF on each output | at least 250 |  | kHz |  |  |  | not measured |
 | Phase margin of the differential loop | at least 60 |  | deg |  |  |  | not measured |
 | Phase margin of the common-mode loop | at least 45 |  | deg |  |  |  | not measured |
 | Phase margin of the input transconductor's local loop | at least 45 |  | deg |  |  |  | not measured |
 | Phase margin of the feedback transconductor's local loop | at least 45 |  | deg |  |  |  | not measured |
-| Bias start-up to 1% of final current, slow supply ramp and power-down release | at most 5 | 1.2243 | us | ff_hot | 0.8692 | 1.2243 | met on the schematic |
-| Active current from the 3.3 V supply | at most 700 | 365.72 | uA | tt | 365.72 | 365.72 | met on the schematic |
-| Power-down current from the analog supply | at most 1000 | 37.426 | nA | ff_hot | 17.724 | 37.426 | met on the schematic |
+| Bias start-up to 1% of final current, slow supply ramp and power-down release | at most 5 | 1.2224 | us | ff_hot | 0.8637 | 1.2224 | met on the schematic |
+| Active current from the 3.3 V supply | at most 700 | 366.05 | uA | tt | 366.05 | 366.05 | met on the schematic |
+| Power-down current from the analog supply | at most 1000 | 53.388 | nA | ff_hot | 26.505 | 53.388 | met on the schematic |
 | Retention leakage of the offset-search logic, worst flow corner (reported) | no limit |  | nW |  |  |  | not measured (stretch) |
 | Input-referred noise density at 1 kHz from .noise (stretch) | at most 40 |  | nV/rtHz |  |  |  | not measured (stretch) |
 | Model THD against the transistors, magnitude of the difference | at most 3 |  | dB |  |  |  | not measured |
@@ -103,45 +102,41 @@ the three corners, and the planted layout fault caught by LVS.
 | Routing and DRC violations of the logic's flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Recovery to 0.1% from a +-150 mV input overload and from outputs forced high | at most 10 | 2.7691 | us | ss_cold | 1.7292 | 2.7691 | met on the schematic |
-| Wake-up from power-down release to 0.1% settling, code forced to 0 and to 511, the later of the two | at most 10 | 4.5234 | us | ss_cold | 3.4493 | 4.5234 | met on the schematic |
+| Recovery to 0.1% from a +-150 mV input overload and from outputs forced high | at most 10 | 2.1584 | us | ss_cold | 1.2495 | 2.1584 | met on the schematic |
+| Wake-up from power-down release to 0.1% settling, code forced to 0 and to 511, the later of the two | at most 10 | 4.5208 | us | ss_cold | 3.449 | 4.5208 | met on the schematic |
 | Input-referred offset with the code found at 27 C and held, largest of 27 C, -40 C, 85 C, 3.0 V and 3.6 V | at most 500 |  | uV |  |  |  | not measured |
 
-Beside the rows, the same run gave these figures: gain 15.972 to 16.033 V/V over 56 of the 60 mismatch draws
-(four draws are open, see `signoff/pending`), trim range 34.8 mV and largest step 136.9 uV at ff_hot (the
-trim transient stops at tt and ss_cold), and at ff_hot alone, where the whole amplifier's operating point
-converges, 1208 kHz of bandwidth and phase margins of 86.4 degrees (main loop, crossover 1156 kHz, 31.7 dB of
-loop gain at 30 kHz), 61.8 degrees (common mode), 92.1 and 84.4 degrees (the two local loops). At ss_cold the
-dc bench puts the output common mode 122 mV under vdd/3 and leaves 0.25 V across the folding source at 0.6 V
-a side. The planted circuit fault (the trim path's switch on the wrong gate) read a gain of 9.0 and was caught
-by the gain row.
+Beside the rows, the same run gave at ff_hot alone, where the whole amplifier's operating point converges,
+1219 kHz of bandwidth and phase margins of 86.1 degrees (main loop), 56.8 degrees (common mode), 93.3 and
+85.4 degrees (the two local loops). At ss_cold the dc bench puts the output common mode 17.6 mV above vdd/3
+and leaves 0.25 V across the folding source at 0.6 V a side. The planted circuit fault (the trim path's switch
+on the wrong gate) was caught by the gain row.
 
 The run's CPU time by bench, read from its run folders (each run's log time less its
 deck's time, with eight runs sharing eight cores):
 
 | Bench | Runs | Median min a run | Longest min | Total min |
 |---|---|---|---|---|
-| burst | 31 | 2.4 | 2.6 | 75.0 |
-| offset_held | 30 | 0.2 | 3.1 | 18.4 |
-| loops | 3 | 1.8 | 13.5 | 17.1 |
-| dc | 63 | 0.2 | 0.3 | 13.8 |
-| trim | 3 | 1.6 | 8.8 | 10.7 |
-| comp | 60 | 0.2 | 0.2 | 9.7 |
-| wake_codes | 3 | 0.8 | 3.4 | 4.8 |
-| thd | 3 | 1.3 | 1.3 | 3.8 |
-| current | 3 | 0.7 | 0.8 | 2.1 |
+| burst | 31 | 2.3 | 2.5 | 72.8 |
+| trim | 3 | 8.7 | 8.8 | 25.9 |
+| dc | 63 | 0.2 | 0.3 | 13.7 |
+| offset_held | 30 | 0.2 | 1.8 | 11.6 |
+| comp | 60 | 0.2 | 0.2 | 9.8 |
+| wake_codes | 3 | 0.9 | 3.0 | 4.6 |
+| thd | 3 | 1.3 | 1.3 | 3.9 |
+| current | 3 | 0.7 | 0.7 | 2.0 |
+| loops | 3 | 0.6 | 1.3 | 2.0 |
 | startup | 3 | 0.6 | 0.7 | 1.9 |
 | overload | 3 | 0.6 | 0.6 | 1.7 |
+| ac | 3 | 0.4 | 0.6 | 1.2 |
 | fault cal_switch_gate_swapped (dc) | 3 | 0.2 | 0.2 | 0.5 |
-| ac | 3 | 0.4 | 0.4 | 0.4 |
-| noise | 1 | | | 0.0 |
-| core (signoff/core.toml) | 3 | 0.0 | 0.0 | 0.0 |
-| all | | | | 160.0 |
+| noise | 1 | 0.2 | 0.2 | 0.2 |
+| all | | | | 151.8 |
 
-That is 160 core-minutes, above the 150 aimed at (the earlier run of bda25af, which shared the cores with
-other simulations, read 200), mostly the burst (33 mixed-signal runs with the offset
-search in Icarus) and the trim transient. ac and noise at tt and ss_cold stop at their failed operating
-point, which the table counts as unfinished.
+That is 151.8 core-minutes for `signoff/cfia.toml` (the core's configuration costs well under a minute), above
+the 150 aimed at, mostly the burst (31 mixed-signal runs with the offset search in Icarus) and the 512-code
+trim transient, which runs because the operating-point sweep needs the whole amplifier's .op. ac, noise, loops
+and offset_held stop within seconds at tt and ss_cold, where that .op fails.
 
 ## Running it
 
