@@ -84,9 +84,9 @@ xcref ref vss cparasitic c=20f
 xcsense sense vss cparasitic c=5f
 xcoutp outp vss cparasitic c=10f
 xcoutn outn vss cparasitic c=10f
-* Each weight drain runs to its two steering switches. Without this load a code edge that left both
-* switches off for an instant swung the drain on junction capacitance alone, and the trim transient
-* stopped there with a time step too small.
+* Each weight drain runs to its two steering switches. Without this load the drain had only the
+* junctions of its devices, and the trim transient stopped on code edges with a time step too small
+* (at ss and -40 C, 25 us); with ideal code level shifters or with this load it ran.
 xcdrain0 drain0 vss cparasitic c=5f
 xcdrain1 drain1 vss cparasitic c=5f
 xcdrain2 drain2 vss cparasitic c=5f
