@@ -88,3 +88,8 @@ dac-compare: build
 .PHONY: layout
 layout:
 	$(PYTHON) layout/core.py
+
+# the offset-search logic through the kit's OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py

@@ -1,7 +1,8 @@
 * CFIA readout amplifier: DC transfer, output swing and headroom from a slow input ramp
 * The input ramps at 5 mV/us, which delays the output by a constant 13 mV and leaves the gain and the
 * incremental gain alone. It rests at zero while the supply ramps, because at ss_cold a start-up
-* straight into a -150 mV overload stops the transient with a time step too small.
+* straight into a -150 mV overload stopped the transient with a time step too small, in the circuit
+* before the DAC drain loads and the present summing sinks.
 .include bench/amp_static.sp
 .include bench/code_middle.sp
 vpd pd 0 0

@@ -120,7 +120,7 @@ are listed in ``signoff/pending``.
        the core runs. ac, noise and loops solve an operating point first and stop at a failed or all-off one.
      - startup at the three corners (start_us). The bias alone converges and lands running at every corner,
        and the whole amplifier at ff_hot. The whole amplifier's operating point at tt and ss_cold still fails
-       (see ``doc/failures.rst``, four attempts), so bandwidth, the stability rows and offset_held are open there,
+       (see ``doc/failures.rst``, five attempts), so bandwidth, the stability rows and offset_held are open there,
        and trim runs as a 512 us transient instead of an operating-point sweep. ac, noise, loops and
        offset_held switch off ngspice's transient fallback, so the run log shows the failed .op itself.
    * - T2

@@ -195,13 +195,31 @@ Whole-amplifier operating point does not converge
   ss_cold, where taking out the comparator makes it converge. Removing the output state at ground (the
   summing sinks, above) did not make the tt point converge. The operating-point benches now switch off
   ngspice's transient fallback, so a failed .op aborts within seconds instead of landing at zero supply.
+  A fifth attempt traced ngspice's own stepping at tt on copies of the ac deck (extracted core), with its
+  debug output and with sweeps by hand. Dynamic gmin stepping stops at a turning point near 6.33e-8 S. There
+  the dead-core flag still reads dead, because the alive node is pulled up by a 0.2 uA copy of the core, no
+  more than the stepping conductance draws from it, and the outputs are just leaving the state near ground.
+  Source stepping stops at 2.35% of the supplies, where the OSDI devices leave nodes with almost no
+  conductance. With a fixed shunt of 1e-10 to 1e-8 S on every node (gshunt) it gets to 49% (vdd 1.6 V, logic
+  0.59 V) and stops there. A .dc sweep of every supply together showed why: near vdd = 1.12 V a point failed
+  to follow, and ngspice's fresh solve put all twelve level shifters in the state opposite to their inputs.
+  They flip back only when the logic supply reaches about 0.59 V, which is a turning point. A level shifter
+  alone follows the same sweep to the right state with no jump. A 20 Mohm pull on one side of the
+  comparator's SR latch, and the comparator taken out, changed none of this, so the first stop lies in the
+  bias and signal path near 1.1 V. A second .op in the same run converged at tt (366 uA, from the state of
+  the failed first one) but not at ss_cold, and is not used. What this leaves is a redesign: each hold element
+  (the twelve cross-coupled level shifters, the comparator's SR latch, the dead-core flag and the output stage
+  near ground) needs a DC state that its input sets at every supply, and the path near 1.1 V has to be found.
+  It is not started.
 
 Start-up into a full overload stopped at ss_cold
   The dc bench first held its input at -150 mV while the supply ramped. At ss_cold the transient stopped with a
   time step too small 0.96 us after the ramp, with ngspice naming the bridge node, as the outputs ran to the
   rail, while the thd bench, whose input starts at zero, ran. A snapshot of every node just before the stop
   showed nothing out of range. The input now rests at zero during the ramp and then moves to -150 mV before
-  the sweep. The cause of the stop is not found, and a start-up into overload at ss_cold stays open.
+  the sweep. The cause of the stop is not found. After the DAC drain loads and the summing sinks changed
+  (below), a copy of the dc deck started straight into -150 mV ran to its end at ss_cold (nominal draw,
+  extracted core); the mismatch draws were not rerun that way.
 
 Trim transient stopped at a code edge
   The 512-code trim transient stopped with a time step too small on code edges: at ss_cold at 25 us (code0

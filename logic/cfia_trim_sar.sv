@@ -31,9 +31,12 @@ module cfia_trim_sar #(
   } state_t;
 
   localparam logic [8:0] MIDDLE = 9'h100;
+  localparam logic [4:0] READY_LOAD = 5'(READY_CYCLES - 1);
+  localparam logic [4:0] CAL_LOAD = 5'(CAL_CYCLES - 1);
+  localparam logic [4:0] SETTLE_LOAD = 5'(SETTLE_CYCLES - 1);
 
   state_t     state;
-  logic [4:0] count;
+  logic [4:0] remaining;
   logic [3:0] bit_index;
   logic [1:0] ready_sync;
   logic       ready_seen;
@@ -49,7 +52,7 @@ module cfia_trim_sar #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state     <= WAIT_READY;
-      count     <= '0;
+      remaining <= READY_LOAD;
       bit_index <= 4'd8;
       code      <= MIDDLE;
       cal       <= 1'b0;
@@ -62,41 +65,37 @@ module cfia_trim_sar #(
     // ready lost before the search ended
     end else if (!ready_seen && state != WAIT_READY) begin
       state     <= WAIT_READY;
-      count     <= '0;
+      remaining <= READY_LOAD;
       bit_index <= 4'd8;
       code      <= MIDDLE;
       cal       <= 1'b0;
       strobe    <= 1'b0;
     end else begin
+      // Every timed state is loaded with its length minus one on entry and ends at zero.
+      if (remaining != 0) remaining <= remaining - 1'b1;
+
       case (state)
         WAIT_READY: begin
           if (!ready_seen) begin
-            count <= '0;
-          end else if (count == READY_CYCLES - 1) begin
-            count <= '0;
-            cal   <= 1'b1;
-            state <= SHORT_INPUT;
-          end else begin
-            count <= count + 1'b1;
+            remaining <= READY_LOAD;
+          end else if (remaining == 0) begin
+            remaining <= CAL_LOAD;
+            cal       <= 1'b1;
+            state     <= SHORT_INPUT;
           end
         end
 
         SHORT_INPUT: begin
-          if (count == CAL_CYCLES - 1) begin
-            count <= '0;
-            state <= SETTLE;
-          end else begin
-            count <= count + 1'b1;
+          if (remaining == 0) begin
+            remaining <= SETTLE_LOAD;
+            state     <= SETTLE;
           end
         end
 
         SETTLE: begin
-          if (count == SETTLE_CYCLES - 1) begin
-            count  <= '0;
+          if (remaining == 0) begin
             strobe <= 1'b1;
             state  <= DECIDE;
-          end else begin
-            count <= count + 1'b1;
           end
         end
 
@@ -111,6 +110,7 @@ module cfia_trim_sar #(
           end else begin
             code[bit_index-1] <= 1'b1;
             bit_index <= bit_index - 1'b1;
+            remaining <= SETTLE_LOAD;
             state <= SETTLE;
           end
         end
