@@ -93,3 +93,31 @@ layout:
 .PHONY: flow
 flow:
 	$(PYTHON) flow/run.py
+
+# datasheet results table and curves from a whole sign-off run, written into doc/
+RUN ?= build/signoff/cfia
+
+.PHONY: plots
+plots:
+	$(PYTHON) -m cfia.plots $(RUN) --out doc
+
+# model records outside CI, each in runs/ with its command: a long burst sequence with the code held,
+# and the offset search over 1000 drawn amplifiers from the spreads of 20 simulated draws
+MODEL_RUNS = build/records/model
+.PHONY: model-bursts offset-search
+
+model-bursts: build
+	mkdir -p runs/model_bursts
+	echo "$(SIGNOFF) sim signoff/cfia.toml model --corner tt --samples 0 --out $(MODEL_RUNS)/nominal" > runs/model_bursts/command.txt
+	echo "$(PYTHON) -m cfia.model bursts $(MODEL_RUNS)/nominal/spec/model/tt/params.json --count 5000 --seed 1" >> runs/model_bursts/command.txt
+	-$(SIGNOFF) sim signoff/cfia.toml model --corner tt --samples 0 --out $(MODEL_RUNS)/nominal > runs/model_bursts/bench.txt 2>&1
+	-$(PYTHON) -m cfia.model bursts $(MODEL_RUNS)/nominal/spec/model/tt/params.json --count 5000 --seed 1 > runs/model_bursts/output.txt 2>&1
+
+offset-search: build
+	mkdir -p runs/offset_search
+	echo "$(SIGNOFF) sim signoff/cfia.toml model --corner tt --samples 20 -j $(JOBS) --out $(MODEL_RUNS)/draws" > runs/offset_search/command.txt
+	echo "$(SIGNOFF) sim signoff/cfia.toml comp --corner tt --samples 20 -j $(JOBS) --out $(MODEL_RUNS)/comp" >> runs/offset_search/command.txt
+	echo "$(PYTHON) -m cfia.model search $(MODEL_RUNS)/draws/spec/model --comparator $(MODEL_RUNS)/comp/spec/comp --count 1000 --seed 1" >> runs/offset_search/command.txt
+	-$(SIGNOFF) sim signoff/cfia.toml model --corner tt --samples 20 -j $(JOBS) --out $(MODEL_RUNS)/draws > runs/offset_search/draws.txt 2>&1
+	-$(SIGNOFF) sim signoff/cfia.toml comp --corner tt --samples 20 -j $(JOBS) --out $(MODEL_RUNS)/comp > runs/offset_search/comp.txt 2>&1
+	-$(PYTHON) -m cfia.model search $(MODEL_RUNS)/draws/spec/model --comparator $(MODEL_RUNS)/comp/spec/comp --count 1000 --seed 1 > runs/offset_search/output.txt 2>&1

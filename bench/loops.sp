@@ -79,6 +79,11 @@ let crossover_khz = crossover / 1e3
 let loop_30k_db = gain_30k
 print pm_main_deg crossover_khz loop_30k_db
 
+* main loop against frequency for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_main.txt magnitude phase
+
 * common-mode loop, voltage run
 alter @vbreakp[acmag] = 0
 alter @vbreakn[acmag] = 0

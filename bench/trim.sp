@@ -49,5 +49,15 @@ let range_mv = (upward + downward - abs(upward - downward)) / 2 * 1e3
 let step_max_uv = vecmax(abs(steps)) * 1e6
 let step_min_uv = vecmin(steps) * 1e6
 print range_mv step_max_uv step_min_uv
+
+* offset against code for the datasheet, in a plot of its own so the code is the scale
+set trim_plot = "$curplot"
+setplot new
+let code = vector(512)
+let offset = {$trim_plot}.offset
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata trim.txt offset
 .endc
 .end

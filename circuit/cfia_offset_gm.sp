@@ -1,7 +1,7 @@
 * Offset transconductor, common-gate pair into the folding nodes
 .subckt cfia_offset_gm fp fn dacp dacn bias ibn_off pd vss
 
-* tails, seven quarters of the input current
+* tails, two and a half units of the input current
 * gm/ID 4.5 at L 8u, four 1.25 uA fingers
 xmin ibn_off ibn_off vss vss sg13_hv_nmos w=4u l=8u ng=4
 * ten fingers, 12.5 uA, so each folding node gives 10 uA less the DAC's mid-code share

@@ -35,7 +35,7 @@ xmfn fn ibp vdd vdd sg13_hv_pmos w=800u l=2u ng=80
 
 * PMOS cascodes down to the summing nodes
 xmcp xp vbpc fp vdd sg13_hv_pmos w=48u l=0.5u ng=4
-* gm/ID 15 at L 0.45u, 10 uA
+* gm/ID 15 at L 0.5u, 10 uA
 xmcn xn vbpc fn vdd sg13_hv_pmos w=48u l=0.5u ng=4
 
 * NMOS cascoded sinks, all of them common-mode controlled

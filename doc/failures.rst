@@ -282,3 +282,74 @@ Unpowered core bench needed a shunt at ss_cold
   The core's own ratio bench holds every port at ground. At ss_cold its operating point converged only through
   ngspice's transient fallback, because the inner gates and drains reach ground only through junctions. The
   bench sets a 1e12 ohm shunt on every node, which draws femtoamps.
+
+Model
+-----
+
+Model THD 3 dB better than the transistors
+  The first model solved the DC curves of Gm1 and Gm2 against each other, with the summing stage's DC need, and
+  read -102.7 dB at tt against -99.7 dB from the transistors (model bench, extracted core). Its third harmonic
+  lay 4 degrees from the fundamental's phase, the transistors' 44 degrees. A sine record of the core alone,
+  both pairs driven as the loop drives them, gave a third harmonic 1 dB larger than the DC curves and turned by
+  about 30 degrees: the local loops' finite bandwidth. A sine record of the summing stage in a linear feedback
+  loop gave a third harmonic about a third of the core's, in a phase that adds. Both records now give the
+  harmonics, and the model reads -100.1 dB at tt (0.43 dB from the transistors), -97.6 dB at ss_cold (0.42 dB)
+  and -97.0 dB at ff_hot (0.12 dB), model bench at each corner.
+
+Model held Gm2 at a guessed output common mode
+  A first sweep held Gm2's gates at 1.0 V. The third harmonic moved by 8.7 dB between 0.9 and 1.1 V, because the
+  input devices of Gm2 near the low output lose headroom, while 0.2 V on the folding nodes moved it by 0.2 dB.
+  The model bench now solves the signal path's operating point in closed loop first (1.21 V at tt) and holds the
+  core's nodes there.
+
+Summing stage sweep ran off its curve
+  Once Gm2's transconductance was read from its own curve (11.4 uS, not the 5.7 uS first assumed), the summing
+  stage's test current of 4.5 uA moved its output by only 0.79 V, so a 1.2 V output would have used the fit
+  outside its data. The sweep now scales with the feedback, and the solver refuses any output outside a swept
+  curve.
+
+Sine records took minutes
+  The core's sine record at a 20 ns step cost 4 to 10 CPU minutes at reltol 1e-7 and 1e-6. At a 200 ns step and
+  reltol 1e-6 it took 5 s and gave the same harmonics to three digits (tt). The summing stage's record at a
+  200 ns step matched a 20 ns step in its third harmonic (3.34 against 3.32 uV) but not in its fifth, which is
+  15 dB under the third and stays in the model as read.
+
+Simulation cost
+---------------
+
+Burst on a digital clock voided by the logic
+  A burst with the 1 MHz clock as a digital source, straight into the logic, cost 16% less at tt and 4% less at
+  ss_cold with the same figures, but ngspice reported a time reversal in the logic at the first clock edge, on
+  the supply ramp: a digital edge reaches the logic before the analog step is accepted, and a rejected step
+  leaves the logic ahead. An ngspice error voids a sign-off run, so the clock stays analog. A larger maximum
+  step stopped the transient in the search, and the logic's own step tolerance set back to its default moved
+  the wake-up by 1.4%; neither went in.
+
+Input switch PMOS with no current
+  A profile of the burst at ss_cold put three quarters of its time in the device models, and about a quarter of
+  its Newton iterations in stretches where nothing moves. There one PMOS of the input switch, in series with a
+  gate and carrying no current, sat at a few nV between drain and source, and each change of sign moved an
+  internal node of its model by 26 uV, above the node tolerance. Signal paths of NMOS alone were tried: the
+  burst kept its figures at tt and ss_cold and went from about 2.4 to 2.3 CPU minutes at tt, but the trim
+  transient at tt took 11.5 minutes against about 9, run beside four other benches. The switch was left as
+  it is.
+
+ngspice stopped on a .nodeset
+  The model's summing stage deck ended in a segmentation fault as soon as it held any .nodeset. It converges
+  without one, and none is used.
+
+Sampled model runs do not share the transistors' draw
+  Over 20 mismatch draws at tt the model and the transistors differed by 0.07 to 5.6 dB in THD (make
+  offset-search). Each deck of the model bench draws the mismatch of its own devices in its own order, so
+  the core of the model's sweeps is not the core of the transistors' THD run, nor of its other decks. The
+  model's row is judged at each corner without mismatch, where every deck has the same devices; the sampled
+  runs serve only as spreads of each block.
+
+Bit weights drawn one by one
+  The first offset search over 1000 drawn amplifiers drew each bit's weight as a normal variable from the
+  20 simulated draws. Those sigmas hold the reference current's spread, which all bits share, so drawing the
+  bits apart is not what the circuit does, and 16 amplifiers ended above 500 uV, the worst at 1.69 mV (the
+  cause inside the search was not traced). Each drawn
+  amplifier now takes the whole weight set of one simulated draw, and none ends above 500 uV (worst 160 uV,
+  runs/offset_search).
+

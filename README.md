@@ -153,14 +153,20 @@ make          # builds the gm/ID tables, the logic and the core's GDS, then runs
 make test     # what CI runs: build, pytest, then `signoff run` whole on every configuration in signoff/
 ```
 
-`bash .ci/run` installs the Python packages (NumPy, gdstk, pytest) and runs `make test`. The core's layout
+`bash .ci/run` installs the Python packages (NumPy, gdstk, matplotlib, pytest) and runs `make test`. The core's layout
 comes from `make layout`, which builds each device from the kit's PCells through KLayout's Python
 (`$PYTHON_EXE`) and places and wires them with gdstk into `build/layout/cfia_core.gds`. Runs too long for CI
 are make targets whose output is committed in `runs/` with the command that made it, failures included:
 `make ratio` (R2/R1 over 200 draws), `make crossings` (each block's bench at the crossings of the supply,
 temperature and process ranges), `make slow-ramp` (the offset search on a 150 us supply ramp) and
-`make dac-compare` (the DAC drawn one device a bit against unit cells). While designing, one bench at one corner is
-`signoff sim signoff/cfia.toml BENCH --corner tt --samples 0`.
+`make dac-compare` (the DAC drawn one device a bit against unit cells), `make model-bursts` (5000 wake-ups
+of the model with the code held) and `make offset-search` (the model's offset search over 1000 drawn
+amplifiers). `make flow` runs the offset-search logic through the kit's OpenROAD flow, and
+`make plots RUN=build/signoff/cfia` writes the datasheet's results table and curves from a whole run. While
+designing, one bench at one corner is `signoff sim signoff/cfia.toml BENCH --corner tt --samples 0`.
+
+The datasheet, `doc/datasheet.rst`, describes the design, its pins, the model, the results of one whole run
+with its curves, and the device and sizing choices of every block.
 
 ## Layout of the repository
 
@@ -169,9 +175,10 @@ temperature and process ranges), `make slow-ramp` (the offset search on a 150 us
 | `circuit/` | one subcircuit a file |
 | `layout/` | the core's layout script |
 | `runs/` | recorded runs outside CI |
-| `bench/` | ngspice decks of the sign-off benches, `bench/blocks/` the block benches |
+| `bench/` | ngspice decks of the sign-off benches, `bench/blocks/` the block benches, `bench/model/` the model's block decks, `bench/logic/` the logic's own benches |
 | `logic/` | offset-search RTL |
-| `cfia/` | gm/ID tables, THD and settling measurements |
+| `flow/` | the logic's OpenROAD flow script and constraints |
+| `cfia/` | gm/ID tables, THD and settling measurements, the model and its bench, the datasheet's plots |
 | `signoff/` | configurations (`cfia.toml` for the amplifier, `core.toml` for the drawn core), locked limits and the pending list |
-| `doc/` | design review table, design failures, a plot of the core's layout |
+| `doc/` | datasheet, design review table, design failures, a plot of the core's layout |
 | `tests/` | pytest cases of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
