@@ -99,7 +99,7 @@ RUN ?= build/signoff/cfia
 
 .PHONY: plots
 plots:
-	$(PYTHON) -m cfia.plots $(RUN) --out doc
+	$(PYTHON) -m cfia.plots $(RUN) --out doc $(if $(NAME),--name "$(NAME)")
 
 # model records outside CI, each in runs/ with its command: a long burst sequence with the code held,
 # and the offset search over 1000 drawn amplifiers from the spreads of 20 simulated draws

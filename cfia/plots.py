@@ -282,7 +282,7 @@ def read_config(path: Path) -> dict[str, dict]:
     return rows
 
 
-def results_rst(runs: list[Path], config: Path) -> str:
+def results_rst(runs: list[Path], config: Path, run_name: str | None = None) -> str:
     """The results table as reStructuredText, from each run folder's table.md and values.csv."""
     rows = read_config(config)
     lines = []
@@ -320,7 +320,7 @@ def results_rst(runs: list[Path], config: Path) -> str:
             lines.append([*(entry[column] for column in TABLE_HEADER), netlist])
         if measured - shown:
             raise PlotError(f"{folder / 'values.csv'}: rows {sorted(measured - shown)} are not in table.md")
-    return list_table(lines, " ".join(str(run) for run in runs))
+    return list_table(lines, run_name or " ".join(str(run) for run in runs))
 
 
 def list_table(lines: list[list[str]], source: str) -> str:
@@ -591,12 +591,13 @@ def main(argv=None) -> int:
     parser.add_argument("runs", nargs="+", type=Path, help="run folders of signoff, each with spec/")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for results.rst and the PNGs")
     parser.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration of the runs")
+    parser.add_argument("--name", help="how the table and plots name the run, by default its folders")
     args = parser.parse_args(argv)
 
     # everything is read before anything is written, so a bad run leaves no partial set
-    source = " ".join(str(run) for run in args.runs)
+    source = args.name or " ".join(str(run) for run in args.runs)
     try:
-        table = results_rst(args.runs, args.config)
+        table = results_rst(args.runs, args.config, args.name)
         data = {name: read(args.runs) for name, (read, _) in CURVES.items()}
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -58,17 +58,16 @@ node's power-down request and the code is held until the next reset.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cfia.toml -j 8` of commit 08ceae0 (the circuit
-of the current main; later commits changed only the pending list and documents) in the working tree on an
-8-core machine, with no other simulations running; its spec check took 1178 s. The figures are transistor
-simulations with the drawn core (`cfia_core`) simulated from its extracted layout and every other block from
-its schematic with estimated wire loads; signoff's own status column calls that "on the schematic", because
-most blocks are. No figure comes from a model. The table is the run's own `spec/table.md`. Rows that are not
-measured or not met are listed with their reasons in `signoff/pending`, so the verdict of `signoff/cfia.toml`
-is SIGNOFF OPEN, not PASS. The drawn core's own configuration, `signoff/core.toml`, is unchanged since the
-whole `bash .ci/run` of 6c5e2f7, where it ended SIGNOFF PASS: zero DRC errors, LVS matched (68 devices,
-12 ports), the degeneration ratio 15.984 to 16.000 over the three corners, and the planted layout fault
-caught by LVS.
+Every figure below comes from one `bash .ci/run` of commit 662acac on a clean clone, with an empty HOME, on an
+8-core machine with nothing else running. It took 25 min 50 s, of which `signoff run signoff/cfia.toml` spent
+1479 s in its spec check. The figures are transistor simulations with the drawn core (`cfia_core`) from its
+extracted layout and every other block from its schematic with estimated wire loads. Signoff's own status
+column calls that "on the schematic", because most blocks are. The model row compares the Python model with
+the whole amplifier's THD run at the same corner, and the logic and flow rows come from Icarus and OpenROAD.
+The table is the run's own `spec/table.md`. Rows that are not measured or not met are listed with their
+reasons in `signoff/pending`, so the verdict of `signoff/cfia.toml` is SIGNOFF OPEN, not PASS. In the same run
+`signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, LVS matched, the degeneration ratio row met and the
+planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,49 +93,55 @@ caught by LVS.
 | Bias start-up to 1% of final current, slow supply ramp and power-down release | at most 5 | 1.2224 | us | ff_hot | 0.8637 | 1.2224 | met on the schematic |
 | Active current from the 3.3 V supply | at most 700 | 366.05 | uA | tt | 366.05 | 366.05 | met on the schematic |
 | Power-down current from the analog supply | at most 1000 | 53.388 | nA | ff_hot | 26.505 | 53.388 | met on the schematic |
-| Retention leakage of the offset-search logic, worst flow corner (reported) | no limit |  | nW |  |  |  | not measured (stretch) |
+| Retention leakage of the offset-search logic, worst flow corner (reported) | no limit | 173 | nW | tt | 173 | 173 | measured (stretch) |
 | Input-referred noise density at 1 kHz from .noise (stretch) | at most 40 |  | nV/rtHz |  |  |  | not measured (stretch) |
-| Model THD against the transistors, magnitude of the difference | at most 3 |  | dB |  |  |  | not measured |
-| Self-checking bench failures of the offset-search RTL | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the logic's flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model THD against the transistors, magnitude of the difference | at most 3 | 0.42584 | dB | ss_cold | 0.11592 | 0.42584 | met on the schematic |
+| Self-checking bench failures of the offset-search RTL | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the logic's flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.3632 | ns | tt | 0.3632 | 0.3632 | met |
+| Worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.0948 | ns | tt | 0.0948 | 0.0948 | met |
 | Recovery to 0.1% from a +-150 mV input overload and from outputs forced high | at most 10 | 2.1584 | us | ss_cold | 1.2495 | 2.1584 | met on the schematic |
 | Wake-up from power-down release to 0.1% settling, code forced to 0 and to 511, the later of the two | at most 10 | 4.5208 | us | ss_cold | 3.449 | 4.5208 | met on the schematic |
 | Input-referred offset with the code found at 27 C and held, largest of 27 C, -40 C, 85 C, 3.0 V and 3.6 V | at most 500 |  | uV |  |  |  | not measured |
 
 Beside the rows, the same run gave at ff_hot alone, where the whole amplifier's operating point converges,
 1219 kHz of bandwidth and phase margins of 86.1 degrees (main loop), 56.8 degrees (common mode), 93.3 and
-85.4 degrees (the two local loops). At ss_cold the dc bench puts the output common mode 17.6 mV above vdd/3
-and leaves 0.25 V across the folding source at 0.6 V a side. The planted circuit fault (the trim path's switch
-on the wrong gate) was caught by the gain row.
+85.4 degrees (the two local loops). The model's THD is -100.1 dB at tt, -97.6 dB at ss_cold and -97.0 dB at
+ff_hot, against -99.7, -97.2 and -96.8 dB from the transistors. The three planted faults were caught:
+the trim path's switch on the wrong gate by the gain row (8.63 V/V at ss_cold), the CMFB reference divider
+one unit short by the output swing row (1.76 V at ss_cold), and the search clearing the next bit by the logic
+bench (815 failures).
 
-The run's CPU time by bench, read from its run folders (each run's log time less its
-deck's time, with eight runs sharing eight cores):
+The run's CPU time by bench, read from its run folders with `cpu-table` (each run's log time less its deck's
+time, with eight runs sharing eight cores):
 
 | Bench | Runs | Median min a run | Longest min | Total min |
 |---|---|---|---|---|
-| burst | 31 | 2.3 | 2.5 | 72.8 |
-| trim | 3 | 8.7 | 8.8 | 25.9 |
-| dc | 63 | 0.2 | 0.3 | 13.7 |
-| offset_held | 30 | 0.2 | 1.8 | 11.6 |
-| comp | 60 | 0.2 | 0.2 | 9.8 |
-| wake_codes | 3 | 0.9 | 3.0 | 4.6 |
-| thd | 3 | 1.3 | 1.3 | 3.9 |
-| current | 3 | 0.7 | 0.7 | 2.0 |
-| loops | 3 | 0.6 | 1.3 | 2.0 |
-| startup | 3 | 0.6 | 0.7 | 1.9 |
-| overload | 3 | 0.6 | 0.6 | 1.7 |
-| ac | 3 | 0.4 | 0.6 | 1.2 |
-| fault cal_switch_gate_swapped (dc) | 3 | 0.2 | 0.2 | 0.5 |
+| burst | 31 | 2.9 | 3.3 | 90.7 |
+| trim | 3 | 10.8 | 11.0 | 32.1 |
+| dc | 63 | 0.3 | 0.4 | 17.7 |
+| offset_held | 30 | 0.3 | 2.1 | 14.4 |
+| comp | 60 | 0.2 | 0.3 | 11.6 |
+| model (three corners, six decks each) | 18 | 0.1 | 1.7 | 6.1 |
+| wake_codes | 3 | 1.1 | 3.3 | 5.3 |
+| thd | 3 | 1.5 | 1.6 | 4.6 |
+| current | 3 | 0.9 | 1.1 | 2.8 |
+| loops | 3 | 0.6 | 1.5 | 2.3 |
+| startup | 3 | 0.7 | 0.8 | 2.2 |
+| overload | 3 | 0.7 | 0.7 | 2.0 |
+| ac | 3 | 0.5 | 0.6 | 1.3 |
+| faults cal_switch_gate_swapped and cmfb_reference_unit_short (dc) | 6 | 0.3 | 0.3 | 1.8 |
 | noise | 1 | 0.2 | 0.2 | 0.2 |
-| all | | | | 151.8 |
+| all | | | | 195.1 |
 
-That is 151.8 core-minutes for `signoff/cfia.toml` (the core's configuration costs well under a minute), above
-the 150 aimed at, mostly the burst (31 mixed-signal runs with the offset search in Icarus) and the 512-code
-trim transient, which runs because the operating-point sweep needs the whole amplifier's .op. ac, noise, loops
-and offset_held stop within seconds at tt and ss_cold, where that .op fails.
+The logic bench and the flow have no run deck, so the table does not see them; alone the flow costs about
+2.4 CPU minutes and the logic bench about 0.02. That makes about 198 core-minutes, over the 150 and 160 aimed
+at. The benches that both runs share cost 151.8 in the whole run of 08ceae0 and 188.1 here, and the burst deck at tt ran in 2.3 min beside four
+other benches on the same machine on the day of this run, against a median of 2.9 here, which points to the machine
+under full load rather than the decks. The burst (31 mixed-signal runs with the offset search in Icarus) and
+the 512-code trim transient, which runs because the operating-point sweep needs the whole amplifier's .op,
+are two thirds of it.
 
 ## Running it
 
