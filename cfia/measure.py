@@ -85,6 +85,13 @@ def thd_db(time, value, freq: float, periods: int = 2, count: int = 9) -> float:
     return 20 * math.log10(max(distortion, 1e-300) / fundamental)
 
 
+def checked_thd(time, output, stimulus, freq: float, expected_gain: float, periods: int = 2, count: int = 9):
+    """THD of the output, once its fundamental gain has the expected size and sign; returns both."""
+    gain = fundamental_gain(time, output, stimulus, freq, periods)
+    check_gain(gain, expected_gain)
+    return thd_db(time, output, freq, periods, count), gain
+
+
 def fundamental_gain(time, output, stimulus, freq: float, periods: int = 2) -> complex:
     """Output over stimulus at the fundamental, as a complex ratio."""
     reference = harmonics(time, stimulus, freq, periods, 1)[1]
@@ -205,9 +212,8 @@ def run_dir() -> Path:
 def thd_command(args) -> None:
     wave = read_wave(run_dir() / args.wave)
     time, output = wave["time"], column(wave, args.output)
-    gain = fundamental_gain(time, output, column(wave, args.stimulus), args.freq, args.periods)
-    check_gain(gain, args.gain)
-    print(f"thd_db = {thd_db(time, output, args.freq, args.periods):.3f}")
+    thd, gain = checked_thd(time, output, column(wave, args.stimulus), args.freq, args.gain, args.periods)
+    print(f"thd_db = {thd:.3f}")
     print(f"thd_gain = {gain.real:.5f}")
 
 

@@ -9,7 +9,7 @@ import json
 import math
 import re
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -201,12 +201,6 @@ def dnl(p: Parameters) -> np.ndarray:
     return steps / mean - 1
 
 
-def superposition_error(p: Parameters) -> float:
-    """Code 511 simulated against the sum of its bits, as a share of the full range."""
-    full = p.dac_code_511 - p.dac_code_0
-    return (dac_draw(p, (1 << BITS) - 1) - p.dac_code_511) / full
-
-
 # nonlinearity
 
 
@@ -306,18 +300,24 @@ def crossover(p: Parameters) -> float:
     return float(np.exp(np.log(freqs[index - 1]) + share * np.log(freqs[index] / freqs[index - 1])))
 
 
+def slew_time(p: Parameters) -> float:
+    """The outputs, parked at ground, rise to their common mode on the class-A load current."""
+    return p.output_common_mode * p.output_capacitance / p.output_load_current
+
+
+def time_constant(p: Parameters) -> float:
+    return 1 / (2 * math.pi * crossover(p))
+
+
 def wake_time(p: Parameters, band: float = SETTLING_BAND) -> float:
     """Bias start-up, then the parked outputs slewing to their common mode, then one pole."""
-    slew = p.output_common_mode * p.output_capacitance / p.output_load_current
-    settle = math.log(1 / band) / (2 * math.pi * crossover(p))
-    return p.bias_up + slew + settle
+    return p.bias_up + slew_time(p) + math.log(1 / band) * time_constant(p)
 
 
 # offset search
 
 
-def search(p: Parameters, offset: float, comparator_offset: float = 0.0, comparator_noise: float = 0.0,
-           rng: np.random.Generator | None = None) -> int:
+def search(p: Parameters, offset: float, comparator_offset: float = 0.0) -> int:
     """Successive approximation from the top bit: a positive output means the trial code is too high.
 
     While it runs the half-step cell is on the output, so the held code, without it, lands half a step
@@ -327,8 +327,7 @@ def search(p: Parameters, offset: float, comparator_offset: float = 0.0, compara
     code = MIDDLE
     for bit in reversed(range(BITS)):
         code |= 1 << bit
-        noise = rng.normal(0.0, comparator_noise) if rng is not None and comparator_noise > 0 else 0.0
-        if offset + offset_shift(p, code) + half_step + comparator_offset + noise > 0:
+        if offset + offset_shift(p, code) + half_step + comparator_offset > 0:
             code &= ~(1 << bit)
     return code
 
@@ -365,9 +364,7 @@ def bursts(p: Parameters, count: int, seed: int, step: float = 60e-3, sample_aft
     code = search(p, untrimmed_offset(p))
     offset = trimmed_offset(p, code)
     rms = noise_rms(p, 1 / burst_length, math.pi / 2 * crossover(p))
-    tau = 1 / (2 * math.pi * crossover(p))
-    start = p.bias_up + p.output_common_mode * p.output_capacitance / p.output_load_current
-    residue = math.exp(-max(sample_after - start, 0.0) / tau)
+    residue = math.exp(-max(sample_after - p.bias_up - slew_time(p), 0.0) / time_constant(p))
     inputs = rng.uniform(-step, step, count)
     noise = rng.normal(0.0, rms, count)
     ideal = 16.0 * inputs
@@ -407,7 +404,7 @@ def offset_search_draws(draws: list[Parameters], comparator_offsets: list[float]
 
     results = []
     for _ in range(count):
-        p = Parameters(**{**reference.__dict__, "dac_bits": list(weights[rng.integers(len(draws))])})
+        p = replace(reference, dac_bits=list(weights[rng.integers(len(draws))]))
         offset = rng.normal(offsets.mean(), offsets.std(ddof=1))
         comparator = rng.normal(input_comparator.mean(), input_comparator.std(ddof=1))
         results.append(abs(offset + offset_shift(p, search(p, offset, comparator))))
@@ -425,18 +422,28 @@ def offset_search_draws(draws: list[Parameters], comparator_offsets: list[float]
     }
 
 
-def read_comparator_offsets(bench: Path, corner: str) -> list[float]:
-    """Comparator offsets of the sampled runs of the comp bench, in volts, from each run's log."""
+def sampled_runs(bench: Path, corner: str) -> list[Path]:
+    """A bench's run folders of the mismatch draws at a corner, in sample order."""
     folders = sorted(bench.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
     if not folders:
         raise ModelError(f"{bench}: no sampled runs at {corner}")
+    return folders
+
+
+def read_comparator_offsets(bench: Path, corner: str) -> list[float]:
+    """Comparator offsets of the sampled runs of the comp bench, in volts, from each run's log."""
     offsets = []
-    for folder in folders:
+    for folder in sampled_runs(bench, corner):
         found = re.findall(r"^offset_mv\s*=\s*(\S+)\s*$", (folder / "run.log").read_text(), re.MULTILINE)
         if not found:
             raise ModelError(f"{folder}: no offset_mv in run.log")
         offsets.append(float(found[-1]) * 1e-3)
     return offsets
+
+
+def print_figures(result: dict[str, float]) -> None:
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv=None) -> int:
@@ -457,9 +464,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         if args.command == "search":
-            folders = sorted(args.runs.glob(f"{args.corner}_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
-            if not folders:
-                raise ModelError(f"{args.runs}: no sampled runs at {args.corner}")
+            folders = sampled_runs(args.runs, args.corner)
             draws_read = [Parameters.from_json((folder / "params.json").read_text()) for folder in folders]
             comparators = read_comparator_offsets(args.comparator, args.corner)
             result = offset_search_draws(draws_read, comparators, args.count, args.seed)
@@ -469,8 +474,7 @@ def main(argv=None) -> int:
     except (OSError, ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -178,9 +178,7 @@ def transistor_thd(folder: Path) -> float:
         raise BenchError(str(error)) from None
     wave = measure.read_wave(run / "thd.txt")
     time, output = wave["time"], measure.column(wave, "vout")
-    gain = measure.fundamental_gain(time, output, measure.column(wave, "vin"), THD_FREQ)
-    measure.check_gain(gain, 16.0)
-    return measure.thd_db(time, output, THD_FREQ)
+    return measure.checked_thd(time, output, measure.column(wave, "vin"), THD_FREQ, 16.0)[0]
 
 
 def main(argv=None) -> int:
@@ -199,8 +197,7 @@ def main(argv=None) -> int:
     except (BenchError, model.ModelError, measure.MeasureError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    model.print_figures(result)
     return 0
 
 

@@ -355,8 +355,7 @@ def thd_data(runs):
     wave = wave_file(run, "thd.txt")
     time, vin, vout = columns(wave, "time", "vin", "vout")
     try:
-        measure.check_gain(measure.fundamental_gain(time, vout, vin, FREQ, PERIODS), GAIN)
-        thd = measure.thd_db(time, vout, FREQ, PERIODS, HARMONICS)
+        thd = measure.checked_thd(time, vout, vin, FREQ, GAIN, PERIODS, HARMONICS)[0]
         output = np.abs(measure.harmonics(time, vout, FREQ, PERIODS, HARMONICS)[1:])
         stimulus = np.abs(measure.harmonics(time, vin, FREQ, PERIODS, HARMONICS)[1:]) * GAIN
     except MeasureError as error:

@@ -116,7 +116,7 @@ def main():
         work / "drc.log", work, env,
     )
 
-    # each corner in its own session
+    # each corner in its own OpenROAD process
     corners = {}
     for corner in CORNERS:
         corner_env = dict(
