@@ -298,19 +298,20 @@ Model THD 3 dB better than the transistors
 
 Model held Gm2 at a guessed output common mode
   A first sweep held Gm2's gates at 1.0 V. The third harmonic moved by 8.7 dB between 0.9 and 1.1 V, because the
-  input devices of Gm2 near the low output lose headroom, while 0.2 V on the folding nodes moved it by 0.2 dB.
+  input devices of Gm2 near the low output lose headroom, while 0.2 V on the folding nodes moved it by 0.2 dB
+  (the model's core deck at tt, run by hand, extracted core).
   The model bench now solves the signal path's operating point in closed loop first (1.21 V at tt) and holds the
   core's nodes there.
 
 Summing stage sweep ran off its curve
   Once Gm2's transconductance was read from its own curve (11.4 uS, not the 5.7 uS first assumed), the summing
-  stage's test current of 4.5 uA moved its output by only 0.79 V, so a 1.2 V output would have used the fit
-  outside its data. The sweep now scales with the feedback, and the solver refuses any output outside a swept
+  stage's test current of 4.5 uA moved its output by only 0.79 V (model bench at tt), so a 1.2 V output would
+  have used the fit outside its data. The sweep now scales with the feedback, and the solver refuses any output outside a swept
   curve.
 
 Sine records took minutes
   The core's sine record at a 20 ns step cost 4 to 10 CPU minutes at reltol 1e-7 and 1e-6. At a 200 ns step and
-  reltol 1e-6 it took 5 s and gave the same harmonics to three digits (tt). The summing stage's record at a
+  reltol 1e-6 it took 5 s and gave the same harmonics to three digits (tt, extracted core). The summing stage's record at a
   200 ns step matched a 20 ns step in its third harmonic (3.34 against 3.32 uV) but not in its fifth, which is
   15 dB under the third and stays in the model as read.
 
@@ -319,7 +320,7 @@ Simulation cost
 
 Burst on a digital clock voided by the logic
   A burst with the 1 MHz clock as a digital source, straight into the logic, cost 16% less at tt and 4% less at
-  ss_cold with the same figures, but ngspice reported a time reversal in the logic at the first clock edge, on
+  ss_cold with the same figures (burst bench, nominal draws, extracted core), but ngspice reported a time reversal in the logic at the first clock edge, on
   the supply ramp: a digital edge reaches the logic before the analog step is accepted, and a rejected step
   leaves the logic ahead. An ngspice error voids a sign-off run, so the clock stays analog. A larger maximum
   step stopped the transient in the search, and the logic's own step tolerance set back to its default moved
@@ -329,10 +330,10 @@ Input switch PMOS with no current
   A profile of the burst at ss_cold put three quarters of its time in the device models, and about a quarter of
   its Newton iterations in stretches where nothing moves. There one PMOS of the input switch, in series with a
   gate and carrying no current, sat at a few nV between drain and source, and each change of sign moved an
-  internal node of its model by 26 uV, above the node tolerance. Signal paths of NMOS alone were tried: the
-  burst kept its figures at tt and ss_cold and went from about 2.4 to 2.3 CPU minutes at tt, but the trim
-  transient at tt took 11.5 minutes against about 9, run beside four other benches. The switch was left as
-  it is.
+  internal node of its model by 26 uV, above the node tolerance (burst bench, extracted core). Signal paths of
+  NMOS alone were tried: the burst kept its figures at tt and ss_cold and went from about 2.4 to 2.3 CPU
+  minutes at tt, but the trim transient at tt took 11.5 minutes against about 9, run beside four other
+  benches. The switch was left as it is.
 
 ngspice stopped on a .nodeset
   The model's summing stage deck ended in a segmentation fault as soon as it held any .nodeset. It converges
