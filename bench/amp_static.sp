@@ -1,33 +1,10 @@
-* Amplifier between a 350 ohm bridge and 10 pF loads, logic held static
+* Amplifier between a 350 ohm bridge and 10 pF loads, logic held static, supplies ramped from zero
 * The deck defines vsig, the differential input, from node sig to ground.
-.include circuit/cfia.sp
-
 * Transients run with uic from zero supply, so they follow the ramp as the chip powers up and start
-* no operating point. An operating point or .ac takes the dc values.
+* no operating point. Operating-point benches take bench/amp_op.sp instead, since ngspice's transient
+* start reads the PWL at time zero and would see no supply.
 .param supply_ramp=5u
 vsupply vdd 0 dc {vdd} pwl(0 0 {supply_ramp} {vdd})
 vlogic vdd_logic 0 dc {vdd_logic} pwl(0 0 {supply_ramp} {vdd_logic})
 
-* bridge excited from the analog supply
-rbridge_tp vdd bp 350
-rbridge_bp bp 0 350
-rbridge_tn vdd bn 350
-rbridge_bn bn 0 350
-
-* differential signal split evenly into the two arms
-esp inp bp sig 0 0.5
-esn inn bn sig 0 -0.5
-
-* The deck drives pd, cal and the code bits; bench/code_middle.sp holds the middle code.
-vstrobe strobe 0 0
-
-* the amplifier's own supply current, without the bridge's
-vammeter vdd vdd_amp 0
-xdut vdd_amp 0 vdd_logic inp inn outp outn pd cal strobe
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 comp ready cfia
-
-cloadp outp 0 10p
-cloadn outn 0 10p
-* next logic gate on each 1.2 V output
-ccomp comp 0 5f
-cready ready 0 5f
+.include bench/amp_rig.sp

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by readers who had no part in it and who had only the specification and the
 plan. They worked concrete cases by hand and reported the faults below (R1 to R9). A second reading of the plan
 added S1 to S3. The first cut was then read as at a design review, netlists, benches and runs, which added T1
-to T9. Each row gives the failing case, its severity, the fix and the test or run that covers it. The
+to T9. A reading of the drawn core, the model and the logic gave U1 to U7, of which U2 and U7 (operating
+points and local loops) are entered here; U1 and U3 to U6 stay open in ``signoff/pending``. Each row gives the failing case, its severity, the fix and the test or run that covers it. The
 last column says where that test stands in the current build; rows of the specification that are not met yet
 are listed in ``signoff/pending``.
 
@@ -109,7 +110,7 @@ are listed in ``signoff/pending``.
      - blocks offset_trimmed in use
      - The trim is held from 27 C and measured at -40 and 85 C and at both supply ends over the mismatch
        draws, as the project row offset_held (C1).
-     - offset_held has no figure yet (T1).
+     - offset_held at the three corners over 10 draws each (C1).
    * - T1
      - The bias start-up was edge-triggered, so the all-off state was a DC solution of the whole amplifier. The
        ac bench fell back to a transient operating point and read a dead amplifier (0.12 kHz, -215 dB), and a
@@ -118,11 +119,12 @@ are listed in ``signoff/pending``.
      - A static start-up: a PMOS copy of the core and a device between the two cascode lines make a dead-core
        flag, which drives the kick through an inverter with its threshold near vdd, and draws no current once
        the core runs. ac, noise and loops solve an operating point first and stop at a failed or all-off one.
-     - startup at the three corners (start_us). The bias alone converges and lands running at every corner,
-       and the whole amplifier at ff_hot. The whole amplifier's operating point at tt and ss_cold still fails
-       (see ``doc/failures.rst``, five attempts), so bandwidth, the stability rows and offset_held are open there,
-       and trim runs as a 512 us transient instead of an operating-point sweep. ac, noise, loops and
-       offset_held switch off ngspice's transient fallback, so the run log shows the failed .op itself.
+     - startup at the three corners (start_us), and the project row bias_static_start: the bias block alone
+       reaches its running point by the ordinary method (Newton, gmin or source stepping, no transient start)
+       at every corner. That replaces the demand that the whole amplifier converge with no transient start,
+       since what is left there is the latches' hysteresis under gmin and source stepping (five attempts in
+       ``doc/failures.rst``). The whole amplifier's operating points now come from the transient start (U2),
+       and trim still runs as a 512 us transient.
    * - T2
      - The spec check cost about 12 core-hours, near CI's limit on 8 cores and far past it on 2.
      - blocks every landing on a small machine
@@ -170,7 +172,7 @@ are listed in ``signoff/pending``.
      - stability rows could pass on a circuit that is not the product
      - The top's blocks sit in cfia_amp with the return nets as ports, which cfia ties and the loops bench
        breaks. The common-mode loop is read with Middlebrook's voltage and current injections.
-     - loops at the three corners. It gives figures at ff_hot only until T1 is closed.
+     - loops at the three corners (U7).
    * - T8
      - Two instances named xready_up in cfia_bias.
      - blocks LVS of the bias when drawn
@@ -188,12 +190,41 @@ are listed in ``signoff/pending``.
    * - C1
      - A code found at 27 C drifts at the temperature ends with the code held (carried from S3 and T5).
      - blocks offset_trimmed in use
-     - offset_held, a row of the project's own: a search of operating points at 27 C, then the held code at
-       -40 C, 85 C, 3.0 V and 3.6 V, at most 500 uV over 10 draws at each corner.
-     - No figure yet: the whole amplifier's operating point fails (T1).
+     - offset_held, a row of the project's own: a successive-approximation search at 27 C, then the held code at
+       -40 C, 85 C, 3.0 V and 3.6 V, at most 500 uV over 10 draws at each corner. The bench runs three
+       transients from zero supply, since a search by operating points costs a transient start per code (U2).
+     - offset_held at the three corners over 10 draws each, every reading settled within 5 uV over 2 us and
+       inside the windows of U2.
    * - C2
      - Recovery of the whole amplifier from overload and from outputs forced high (carried from S2).
      - blocks function after an overload
      - overload_recovery, a row of the project's own: +-150 mV and outputs pulled to vdd, each released onto
        +60 mV, settled to 0.1% within 10 us.
      - overload bench at the three corners.
+   * - U2
+     - The whole amplifier's operating point fails by Newton, gmin and source stepping at tt and ss_cold, so
+       bandwidth, the four stability rows, noise and offset_held had no value there. At ff_hot source stepping
+       converges, but with the comparator's SR latch balanced and 852 uA drawn, which no window caught.
+     - blocks bandwidth, the stability rows and offset_held
+     - The operating-point benches take pure DC supplies and run ngspice's ordinary method first, then the
+       transient start (``optran 1 1 1 30n 30u 10u``, its time an odd multiple of its ramp, see
+       ``doc/failures.rst``). Every analysis solves its own point, and each prints its supply current, output
+       common mode, ready, the distance between the comparator's decision nodes and whether a DC method or the
+       transient start found it (a marker node held by 1 s of RC), read inside the ac by probes that multiply
+       each quantity by a pilot source, and after a noise analysis from the stored voltage of small diodes.
+       A point outside the windows is solved again by the transient start alone after a ``reset``, and a
+       second miss refuses the run. offset_held reads settled transients instead (C1).
+     - ac and loops at the three corners, noise at tt, offset_held over 10 draws at each corner, with the
+       method in each run's log; bias_static_start at the three corners. The ordinary method fails at tt and
+       ss_cold and lands on the balanced latch at ff_hot, so every figure comes from the transient start.
+   * - U7
+     - The loops bench read each local loop by Blackman's formula with a 1 F capacitor switched onto M3's
+       gate between two ac runs. A transient start begins that capacitor at zero, so the held run could sit at
+       another point than the free one (63.7 and 48.4 degrees against 93.4 and 84.0 at tt).
+     - stability_gm_input and stability_gm_feedback could read a point that is not the amplifier's
+     - The loops bench is a command that copies the core's netlist and moves the gates of M3 (the four fingers
+       in the positive half of each transconductor) onto a new net, joined by a zero-volt source and fed by a
+       zero-amp source. Middlebrook's voltage and current runs give each local loop with the circuit the same
+       in every ac run, as for the common-mode loop. Each run's point is checked as in U2.
+     - loops at the three corners: the seven points of each corner agree, and the local loops read 92.4 to
+       93.3 degrees (Gm1) and 84.8 to 85.9 degrees (Gm2), crossing at 17.6 to 32.9 MHz.

@@ -210,7 +210,59 @@ Whole-amplifier operating point does not converge
   the failed first one) but not at ss_cold, and is not used. What this leaves is a redesign: each hold element
   (the twelve cross-coupled level shifters, the comparator's SR latch, the dead-core flag and the output stage
   near ground) needs a DC state that its input sets at every supply, and the path near 1.1 V has to be found.
-  It is not started.
+  It is not started. The benches that need an operating point now take it from ngspice's transient
+  start instead (the entries below), and the bias block alone shows the static start-up by the ordinary
+  method at every corner (bias_op bench: 5.04, 3.86 and 6.60 uA of unit current at tt, ss_cold and ff_hot).
+
+Transient start stuck after failed stepping
+  With a supply ramp of zero, ngspice's transient start begins from the last iterate of the failed gmin or
+  source stepping instead of from zero. The ac deck with pure DC supplies and ``optran 1 1 1 20n 40u 0`` had
+  not finished after 12 minutes at tt, where ``optran 0 0 0 20n 40u 0`` (no stepping first) found the running
+  point in 50 s. A ramp longer than zero clears the node voltages and states first, so every deck now ramps.
+
+Supplies left scaled after the transient start
+  After a ramped transient start, ngspice leaves its source factor at 0.5(1 - cos(pi T/R)) for the time T and
+  ramp R, so every later solve in the deck sees its sources scaled by that factor. With 40 us over a 10 us
+  ramp the ac that followed an op sat at the all-zero point and read 114 kHz; neither ``option ramptime=0``
+  nor a new ``optran`` reset it. A two-element RC deck showed the same (0.375 of the source after 1 us over
+  0.3 us, 1.0 after 1 us over 0.2 us). The time of every transient start is now an odd multiple of its ramp.
+
+Ordinary operating point with the comparator's latch balanced
+  At ff_hot, source stepping converges to a point where the comparator's NAND SR latch sits balanced with both
+  outputs at 1.405 V and both gates conducting, and the amplifier draws 852 uA against 478 uA at the running
+  point. The analog nodes agree with the running point to a few millivolts, so the loops bench's earlier
+  figures at ff_hot (86.1, 56.8, 93.3 and 85.4 degrees) hardly moved (86.3, 56.8, 93.2 and 84.8 now), but
+  the point was not the chip's. Every operating-point bench now checks that the decision nodes are at least
+  half the supply apart, and solves again by the transient start alone when the ordinary point fails a
+  window, after a ``reset``, since a retry that kept the refused solve's device states stopped at ff_hot.
+
+Transient start blows up to nan
+  The transient start stopped with a time step too small, every node at nan within its first steps, in
+  some corners and draws, and which ones changed with the step: 20 ns failed at ff_hot in all three draws
+  tried, 50 ns at tt in two of three, and 40, 70 and 100 ns each failed somewhere. A 30 ns step over 30 us
+  with a 10 us ramp landed at tt, ss_cold and ff_hot in the nominal draw and two mismatch draws each (ac
+  deck, extracted core). A resistor or a switch holding the comparator's floating tail during reset changed
+  nothing, and an ordinary transient on the same ramp runs to its end, so the fault lies in the transient
+  start's numerics and not in the circuit. Seeding the ac from an ordinary transient did not work either:
+  Newton and gmin stepping from its end point met a singular matrix, and a short transient start from an op
+  solution landed 35 uA away.
+
+Local loops read by a switched capacitor
+  The loops bench read each local loop by Blackman's formula, with a 1 F capacitor switched onto M3's gate
+  between two ac runs. Every ac solves its own point, and a transient start begins that capacitor at zero, so
+  the held run sat at another point than the free one: 63.7 and 48.4 degrees at tt against 93.4 and 84.0 when
+  the later points came from the first. The local loops are now broken at M3's gates in a copy of the core's
+  netlist and read by Middlebrook's voltage and current injections, with the circuit the same in every run.
+
+Held-offset search by operating points
+  Each ``op``, ``dc`` or ``ac`` restarts from zero here, even after an ``op`` with nothing changed, and inside
+  one DC sweep Newton cannot follow a level shifter's flip, so every trial code cost a full transient start
+  (about 35 s at tt) and one draw about 8 CPU minutes. The bench now runs three transients from zero supply:
+  a search by behavioural successive approximation with the held code read at 27 C, then the held code at
+  -40 C and at 85 C. On one draw at tt it found the same code (245) and the same offsets to 0.2 uV as the
+  search by operating points. Code edges of 100 ns held a level shifter's input near its threshold and
+  stopped the transient, where 10 ns edges run, and one draw at -40 C stopped halfway up a 5 us supply ramp,
+  where an 8 us ramp runs.
 
 Start-up into a full overload stopped at ss_cold
   The dc bench first held its input at -150 mV while the supply ramped. At ss_cold the transient stopped with a
