@@ -157,8 +157,8 @@ are listed in ``signoff/pending``.
      - blocks offset_trimmed in use
      - The DAC's block bench runs on the real bias and the core's rppd. 18 PTAT fingers against a doubled Vgs/R
        share keep the step within +1.7% of 27 C at both temperature ends, at the three processes.
-     - DAC block bench at the crossings (``make crossings``). The project row offset_held has no figure yet,
-       because its operating points fail with the whole amplifier's (T1).
+     - DAC block bench at the crossings (``make crossings``), and the project row offset_held over 10 draws at
+       each corner (C1).
    * - T6
      - The DAC's reference woke late, so codes near 0 or 511 could miss the wake limit, and the burst took its
        final value 15 us after release.
@@ -216,7 +216,9 @@ are listed in ``signoff/pending``.
        second miss refuses the run. offset_held reads settled transients instead (C1).
      - ac and loops at the three corners, noise at tt, offset_held over 10 draws at each corner, with the
        method in each run's log; bias_static_start at the three corners. The ordinary method fails at tt and
-       ss_cold and lands on the balanced latch at ff_hot, so every figure comes from the transient start.
+       ss_cold and lands on the balanced latch at ff_hot, so every figure comes from the transient start
+       (clean-clone run of a0c323f: 993, 823 and 1217 kHz at tt, ss_cold and ff_hot, noise 217 nV/rtHz at tt,
+       offset_held worst 187.7 uV at ff_hot).
    * - U7
      - The loops bench read each local loop by Blackman's formula with a 1 F capacitor switched onto M3's
        gate between two ac runs. A transient start begins that capacitor at zero, so the held run could sit at
@@ -227,4 +229,5 @@ are listed in ``signoff/pending``.
        zero-amp source. Middlebrook's voltage and current runs give each local loop with the circuit the same
        in every ac run, as for the common-mode loop. Each run's point is checked as in U2.
      - loops at the three corners: the seven points of each corner agree, and the local loops read 92.4 to
-       93.3 degrees (Gm1) and 84.8 to 85.9 degrees (Gm2), crossing at 17.6 to 32.9 MHz.
+       93.3 degrees (Gm1) and 84.8 to 85.9 degrees (Gm2), crossing at 17.6 to 32.9 MHz (clean-clone run of
+       a0c323f).

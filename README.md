@@ -58,14 +58,15 @@ node's power-down request and the code is held until the next reset.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` of commit 662acac on a clean clone, with an empty HOME, on an
-8-core machine with nothing else running. It took 25 min 50 s, of which `signoff run signoff/cfia.toml` spent
-1479 s in its spec check. The figures are transistor simulations with the drawn core (`cfia_core`) from its
+Every figure below comes from one `bash .ci/run` of commit a0c323f on a clean clone, with an empty HOME, on an
+8-core machine with nothing else running. It took 50 min 12 s, of which `signoff run signoff/cfia.toml` spent
+2928 s in its spec check. The figures are transistor simulations with the drawn core (`cfia_core`) from its
 extracted layout and every other block from its schematic with estimated wire loads. Signoff's own status
 column calls that "on the schematic", because most blocks are. The model row compares the Python model with
 the whole amplifier's THD run at the same corner, and the logic and flow rows come from Icarus and OpenROAD.
-The table is the run's own `spec/table.md`. Rows that are not measured or not met are listed with their
-reasons in `signoff/pending`, so the verdict of `signoff/cfia.toml` is SIGNOFF OPEN, not PASS. In the same run
+The table is the run's own `spec/table.md`. Every row is met except the noise stretch row, which gates nothing,
+so the verdict of `signoff/cfia.toml` is SIGNOFF PASS. The project's own open items (noise, the cost of the
+run, the core's wiring on a resistance extraction and others) are in `signoff/pending`. In the same run
 `signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, LVS matched, the degeneration ratio row met and the
 planted layout fault caught.
 
@@ -85,16 +86,16 @@ planted layout fault caught.
 | StrongARM comparator input-referred offset, sigma | at most 2 | 0.7022 | mV | ff_hot, sigma of 20 samples | 0.53729 | 0.7022 | met on the schematic |
 | Power-down release to 0.1% settling, over the mismatch run | at most 10 | 3.7441 | us | ss_cold sample 2 | 1.4146 | 3.7441 | met on the schematic |
 | Trim code bits changed across power-down and wake-up, over the mismatch run | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| -3 dB bandwidth, 10 pF on each output | at least 250 |  | kHz |  |  |  | not measured |
-| Phase margin of the differential loop | at least 60 |  | deg |  |  |  | not measured |
-| Phase margin of the common-mode loop | at least 45 |  | deg |  |  |  | not measured |
-| Phase margin of the input transconductor's local loop | at least 45 |  | deg |  |  |  | not measured |
-| Phase margin of the feedback transconductor's local loop | at least 45 |  | deg |  |  |  | not measured |
+| -3 dB bandwidth, 10 pF on each output | at least 250 | 823.21 | kHz | ss_cold | 823.21 | 1216.5 | met on the schematic |
+| Phase margin of the differential loop | at least 60 | 86.256 | deg | ff_hot | 86.256 | 87.307 | met on the schematic |
+| Phase margin of the common-mode loop | at least 45 | 56.777 | deg | ff_hot | 56.777 | 67.05 | met on the schematic |
+| Phase margin of the input transconductor's local loop | at least 45 | 92.357 | deg | ss_cold | 92.357 | 93.317 | met on the schematic |
+| Phase margin of the feedback transconductor's local loop | at least 45 | 84.835 | deg | ff_hot | 84.835 | 85.933 | met on the schematic |
 | Bias start-up to 1% of final current, slow supply ramp and power-down release | at most 5 | 1.2224 | us | ff_hot | 0.8637 | 1.2224 | met on the schematic |
 | Active current from the 3.3 V supply | at most 700 | 366.05 | uA | tt | 366.05 | 366.05 | met on the schematic |
 | Power-down current from the analog supply | at most 1000 | 53.388 | nA | ff_hot | 26.505 | 53.388 | met on the schematic |
 | Retention leakage of the offset-search logic, worst flow corner (reported) | no limit | 173 | nW | tt | 173 | 173 | measured (stretch) |
-| Input-referred noise density at 1 kHz from .noise (stretch) | at most 40 |  | nV/rtHz |  |  |  | not measured (stretch) |
+| Input-referred noise density at 1 kHz from .noise (stretch) | at most 40 | 217.32 | nV/rtHz | tt | 217.32 | 217.32 | missed on the schematic (stretch) |
 | Model THD against the transistors, magnitude of the difference | at most 3 | 0.42584 | dB | ss_cold | 0.11592 | 0.42584 | met on the schematic |
 | Self-checking bench failures of the offset-search RTL | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -103,45 +104,50 @@ planted layout fault caught.
 | Worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.0948 | ns | tt | 0.0948 | 0.0948 | met |
 | Recovery to 0.1% from a +-150 mV input overload and from outputs forced high | at most 10 | 2.1584 | us | ss_cold | 1.2495 | 2.1584 | met on the schematic |
 | Wake-up from power-down release to 0.1% settling, code forced to 0 and to 511, the later of the two | at most 10 | 4.5208 | us | ss_cold | 3.449 | 4.5208 | met on the schematic |
-| Input-referred offset with the code found at 27 C and held, largest of 27 C, -40 C, 85 C, 3.0 V and 3.6 V | at most 500 |  | uV |  |  |  | not measured |
+| Input-referred offset with the code found at 27 C and held, largest of 27 C, -40 C, 85 C, 3.0 V and 3.6 V | at most 500 | 187.66 | uV | ff_hot sample 1 | 34.658 | 187.66 | met on the schematic |
+| Bias block alone, awake: unit current at its ordinary operating point (Newton, gmin or source stepping, no transient start) | at least 2.5, at most 10 | 3.8621 | uA | ss_cold | 3.8621 | 6.6044 | met on the schematic |
 
-Beside the rows, the same run gave at ff_hot alone, where the whole amplifier's operating point converges,
-1219 kHz of bandwidth and phase margins of 86.1 degrees (main loop), 56.8 degrees (common mode), 93.3 and
-85.4 degrees (the two local loops). The model's THD is -100.1 dB at tt, -97.6 dB at ss_cold and -97.0 dB at
-ff_hot, against -99.7, -97.2 and -96.8 dB from the transistors. The three planted faults were caught:
-the trim path's switch on the wrong gate by the gain row (8.63 V/V at ss_cold), the CMFB reference divider
-one unit short by the output swing row (1.76 V at ss_cold), and the search clearing the next bit by the logic
-bench (815 failures).
+The ac, loops, noise and offset_held benches take their operating points from ngspice's transient start,
+because the whole amplifier's ordinary operating point fails at tt and ss_cold and lands with the
+comparator's latch balanced (852 uA) at ff_hot. Every analysis prints the point it solved (supply current,
+output common mode, ready, the comparator's decision nodes and the method) and a point outside those windows
+is refused, which answers signoff's note that such a point may float. offset_held reads three settled
+transients per draw instead (worst 157.7 uV at tt, -40 C; 184.5 uV at ss_cold, -40 C and 3.6 V; 187.7 uV at
+ff_hot, 85 C and 3.6 V). The bias block alone converges by the ordinary method at every corner (row
+bias_static_start). The model's THD is -100.1 dB at tt, -97.6 dB at ss_cold and -97.0 dB at ff_hot, against
+-99.7, -97.2 and -96.8 dB from the transistors. The three planted faults were caught: the trim path's switch
+on the wrong gate by the gain row (8.63 V/V at ss_cold), the CMFB reference divider one unit short by the
+output swing row (1.76 V at ss_cold), and the search clearing the next bit by the logic bench (815 failures).
 
 The run's CPU time by bench, read from its run folders with `cpu-table` (each run's log time less its deck's
 time, with eight runs sharing eight cores):
 
 | Bench | Runs | Median min a run | Longest min | Total min |
 |---|---|---|---|---|
-| burst | 31 | 2.9 | 3.3 | 90.7 |
-| trim | 3 | 10.8 | 11.0 | 32.1 |
-| dc | 63 | 0.3 | 0.4 | 17.7 |
-| offset_held | 30 | 0.3 | 2.1 | 14.4 |
-| comp | 60 | 0.2 | 0.3 | 11.6 |
-| model (three corners, six decks each) | 18 | 0.1 | 1.7 | 6.1 |
-| wake_codes | 3 | 1.1 | 3.3 | 5.3 |
-| thd | 3 | 1.5 | 1.6 | 4.6 |
-| current | 3 | 0.9 | 1.1 | 2.8 |
-| loops | 3 | 0.6 | 1.5 | 2.3 |
-| startup | 3 | 0.7 | 0.8 | 2.2 |
-| overload | 3 | 0.7 | 0.7 | 2.0 |
-| ac | 3 | 0.5 | 0.6 | 1.3 |
-| faults cal_switch_gate_swapped and cmfb_reference_unit_short (dc) | 6 | 0.3 | 0.3 | 1.8 |
-| noise | 1 | 0.2 | 0.2 | 0.2 |
-| all | | | | 195.1 |
+| burst | 31 | 5.8 | 6.4 | 178.1 |
+| trim | 3 | 18.2 | 18.9 | 55.0 |
+| offset_held | 30 | 1.6 | 1.9 | 49.3 |
+| dc | 63 | 0.5 | 0.7 | 30.9 |
+| comp | 60 | 0.3 | 0.3 | 15.4 |
+| model (three corners, six decks each) | 18 | 0.1 | 3.3 | 11.0 |
+| loops | 3 | 3.2 | 3.9 | 9.8 |
+| wake_codes | 3 | 1.8 | 4.7 | 8.3 |
+| thd | 3 | 2.7 | 2.9 | 8.2 |
+| current | 3 | 1.5 | 1.6 | 4.6 |
+| startup | 3 | 1.3 | 1.4 | 3.9 |
+| overload | 3 | 1.2 | 1.5 | 3.9 |
+| ac | 3 | 0.8 | 1.8 | 3.3 |
+| faults cal_switch_gate_swapped and cmfb_reference_unit_short (dc) | 6 | 0.4 | 0.4 | 2.1 |
+| noise | 1 | 0.7 | 0.7 | 0.7 |
+| bias_op | 3 | 0.0 | 0.0 | 0.0 |
+| all | | | | 384.6 |
 
-The logic bench and the flow have no run deck, so the table does not see them; alone the flow costs about
-2.4 CPU minutes and the logic bench about 0.02. That makes about 198 core-minutes, over the 150 and 160 aimed
-at. The benches that both runs share cost 151.8 in the whole run of 08ceae0 and 188.1 here, and the burst deck at tt ran in 2.3 min beside four
-other benches on the same machine on the day of this run, against a median of 2.9 here, which points to the machine
-under full load rather than the decks. The burst (31 mixed-signal runs with the offset search in Icarus) and
-the 512-code trim transient, which runs because the operating-point sweep needs the whole amplifier's .op,
-are two thirds of it.
+The logic bench and the flow have no run deck, so the table does not see them. That is far over the 150
+core-minutes aimed at, and about 190 minutes of CI on a 2-core machine. The benches changed since the run of
+662acac (offset_held, loops, ac and noise) went from 18.2 to 63.1 core-minutes. The benches left as they were
+took 1.3 to 2 times their time there (burst 178.1 against 90.7, dc 30.9 against 17.7), and one dc run at tt
+alone on the same machine took 0.38 min against a median of 0.3 there, so part of the rise is the machine.
+The burst and the 512-code trim transient are still more than half of it.
 
 ## Running it
 
