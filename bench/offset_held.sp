@@ -139,51 +139,13 @@ foreach temperature 27 -40 85
   if $temperature = 27
     let code = 0
     let undecided = 0
-    let sample = hold8[length(hold8) - 1]
-    let kept = sample lt 0
-    let code = code + kept*256
-    let undecided = undecided + (abs(sample) lt 0.5u)
-    alter vheld8 dc = $&kept
-    let sample = hold7[length(hold7) - 1]
-    let kept = sample lt 0
-    let code = code + kept*128
-    let undecided = undecided + (abs(sample) lt 0.5u)
-    alter vheld7 dc = $&kept
-    let sample = hold6[length(hold6) - 1]
-    let kept = sample lt 0
-    let code = code + kept*64
-    let undecided = undecided + (abs(sample) lt 0.5u)
-    alter vheld6 dc = $&kept
-    let sample = hold5[length(hold5) - 1]
-    let kept = sample lt 0
-    let code = code + kept*32
-    let undecided = undecided + (abs(sample) lt 0.5u)
-    alter vheld5 dc = $&kept
-    let sample = hold4[length(hold4) - 1]
-    let kept = sample lt 0
-    let code = code + kept*16
-    let undecided = undecided + (abs(sample) lt 0.5u)
-    alter vheld4 dc = $&kept
-    let sample = hold3[length(hold3) - 1]
-    let kept = sample lt 0
-    let code = code + kept*8
-    let undecided = undecided + (abs(sample) lt 0.5u)
-    alter vheld3 dc = $&kept
-    let sample = hold2[length(hold2) - 1]
-    let kept = sample lt 0
-    let code = code + kept*4
-    let undecided = undecided + (abs(sample) lt 0.5u)
-    alter vheld2 dc = $&kept
-    let sample = hold1[length(hold1) - 1]
-    let kept = sample lt 0
-    let code = code + kept*2
-    let undecided = undecided + (abs(sample) lt 0.5u)
-    alter vheld1 dc = $&kept
-    let sample = hold0[length(hold0) - 1]
-    let kept = sample lt 0
-    let code = code + kept*1
-    let undecided = undecided + (abs(sample) lt 0.5u)
-    alter vheld0 dc = $&kept
+    foreach bit 8 7 6 5 4 3 2 1 0
+      let sample = hold{$bit}[length(hold{$bit}) - 1]
+      let kept = sample lt 0
+      let code = code + kept*2^$bit
+      let undecided = undecided + (abs(sample) lt 0.5u)
+      alter vheld{$bit} dc = $&kept
+    end
     echo "held_code = $&code"
     if undecided > 0
       echo "refused: a decision of the search sat within 0.5 uV of zero"
@@ -211,7 +173,7 @@ foreach temperature 27 -40 85
     let offset = abs(level)/16*1e6
     let moved = abs(level - early)/16*1e6
     let current_ua = current*1e6
-    echo "held offset at $temperature C and $&supply V: $&offset uV, moved $&moved uV over 2 us, $&current_ua uA, common mode $&level_common V, ready $&level_ready V"
+    echo "held offset at $temperature C and $&supply V: $&offset uV, moved $&moved uV over 2 us, $&current_ua uA, common mode $&level_common V, ready $&level_ready V, from a transient started at zero supply"
     if moved > 5
       set refused = 1
     end
