@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -52,27 +51,15 @@ def test_extracted_probes_sit_inside_the_core():
     assert "loop" not in "\n".join(lines_of(text, "cfia_cmfb"))
 
 
-def test_extracted_missing_finger_fails():
-    text = (CASES / "extracted.spice").read_text().replace("X54 fp xgm1_g3p s1p", "X54 fp xgm1_g3p_other s1p")
-    with pytest.raises(BenchError, match="xgm1_g3p drives 3 MOS gates"):
-        break_local_loops(text)
-
-
-def test_extracted_foreign_device_on_the_gate_fails():
-    text = (CASES / "extracted.spice").read_text().replace("X87 s2p xgm2_g3p fn", "X87 s2n xgm2_g3p fn")
-    with pytest.raises(BenchError, match="not a finger of M3"):
-        break_local_loops(text)
-
-
-def test_extracted_probe_net_taken_fails():
-    text = (CASES / "extracted.spice").read_text().replace("Cw32 fp xgm1_g3p", "Cw32 fp xgm1_g3p_gate")
-    with pytest.raises(BenchError, match="already has xgm1_g3p_gate"):
-        break_local_loops(text)
-
-
-def test_no_core_fails():
-    text = (CASES / "extracted.spice").read_text().replace("cfia_core", "cfia_other")
-    with pytest.raises(BenchError, match="0 definitions of cfia_core"):
+@pytest.mark.parametrize("old, new, message", [
+    ("X54 fp xgm1_g3p s1p", "X54 fp xgm1_g3p_other s1p", "xgm1_g3p drives 3 MOS gates"),
+    ("X87 s2p xgm2_g3p fn", "X87 s2n xgm2_g3p fn", "not a finger of M3"),
+    ("Cw32 fp xgm1_g3p", "Cw32 fp xgm1_g3p_gate", "already has xgm1_g3p_gate"),
+    ("cfia_core", "cfia_other", "0 definitions of cfia_core"),
+])
+def test_extracted_slips_fail(old, new, message):
+    text = (CASES / "extracted.spice").read_text().replace(old, new)
+    with pytest.raises(BenchError, match=message):
         break_local_loops(text)
 
 
@@ -96,28 +83,19 @@ def test_schematic_instances_bring_the_gates_out():
     assert "iloop_fb 0 xgm2_g3p_gate dc 0 ac 0" in core
 
 
-def test_schematic_wrong_m3_fails():
-    text = (CASES / "schematic.spice").read_text().replace("xm3p sp g3p fp vdd", "xm3p fp g3p sp vdd")
-    with pytest.raises(BenchError, match="expected sp g3p fp vdd"):
-        break_local_loops(text)
-
-
-def test_schematic_swapped_instance_fails():
-    text = (CASES / "schematic.spice").read_text().replace("xgm2 outp outn s2p s2n fn fp", "xgm2 outp outn s2p s2n fp fn")
-    with pytest.raises(BenchError, match="fp to fn"):
-        break_local_loops(text)
-
-
-def test_schematic_other_user_fails():
-    text = (CASES / "schematic.spice").read_text().replace(
-        "xmdc cmc cmc vss vss", "xspare a b c d e f vdd vss ibn ibp cfia_gm_pair\nxmdc cmc cmc vss vss")
-    with pytest.raises(BenchError, match="also used by 'xspare"):
+@pytest.mark.parametrize("old, new, message", [
+    ("xm3p sp g3p fp vdd", "xm3p fp g3p sp vdd", "expected sp g3p fp vdd"),
+    ("xgm2 outp outn s2p s2n fn fp", "xgm2 outp outn s2p s2n fp fn", "fp to fn"),
+    ("xmdc cmc cmc vss vss", "xspare a b c d e f vdd vss ibn ibp cfia_gm_pair\nxmdc cmc cmc vss vss", "also used by 'xspare"),
+])
+def test_schematic_slips_fail(old, new, message):
+    text = (CASES / "schematic.spice").read_text().replace(old, new)
+    with pytest.raises(BenchError, match=message):
         break_local_loops(text)
 
 
 # the deck's names reach the probes
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 @pytest.mark.parametrize("case", ["extracted.spice", "schematic.spice"])
 def test_alter_reaches_the_probes(tmp_path, case):
     (tmp_path / "cells.spice").write_text(break_local_loops((CASES / case).read_text()))
