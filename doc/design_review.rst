@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by readers who had no part in it and who had only the specification and the
 plan. They worked concrete cases by hand and reported the faults below (R1 to R9). A second reading of the plan
 added S1 to S3. The first cut was then read as at a design review, netlists, benches and runs, which added T1
-to T9. A reading of the drawn core, the model and the logic gave U1 to U7, of which U2 and U7 (operating
-points and local loops) are entered here; U1 and U3 to U6 stay open in ``signoff/pending``. Each row gives the failing case, its severity, the fix and the test or run that covers it. The
+to T9. A reading of the drawn core, the model and the logic gave U1 to U7. U2 and U7 (operating points and
+local loops) are closed; U1, U3, U4 and U6 stay open in ``signoff/pending``, and U5 is closed in part. Each row gives the failing case, its severity, the fix and the test or run that covers it. The
 last column says where that test stands in the current build; rows of the specification that are not met yet
 are listed in ``signoff/pending``.
 
@@ -25,15 +25,16 @@ are listed in ``signoff/pending``.
      - Comparator sized for 1.0 mV sigma (input devices of 128 um² each). A half-step DAC cell on one side during
        the search and dumped after it, so the held code's residual is centred. DNL and noise in the budget.
      - comp bench, comparator_offset over 20 draws a corner (0.61 mV sigma at tt); burst offset_trimmed over
-       10 draws a corner. The model's 1000-draw search is not built yet.
+       10 draws a corner. ``make offset-search`` (``runs/offset_search``, model from 20 simulated draws at tt,
+       extracted core): 1000 drawn amplifiers, worst 160.2 uV, none over 500 uV.
    * - R2
      - The search can run before vdd is usable: on a slow harvested ramp it ends near 1.5 V and keeps a random
        code until the next reset.
      - blocks function in the field
      - A ready flag from the bias block (bias running, vdd above about 2.7 V), synchronised in the logic. The
        search starts after 16 clocks of ready and restarts if ready falls before done.
-     - The RTL restarts on a lost ready; its self-checking bench with ready held low and dropped mid-search is
-       not built yet. ``make slow-ramp`` (150 us ramp, rst_n at 1.3 V, tt, schematic core, ``runs/slow_ramp``):
+     - The logic bench drops ready in the cal phase and after 1, 5 and 8 strobes, and checks that the search
+       restarts from the middle (logic_bench, 0 failures in the clean-clone run of a0c323f). ``make slow-ramp`` (150 us ramp, rst_n at 1.3 V, tt, schematic core, ``runs/slow_ramp``):
        ready at 2.76 V, first strobe 28 us later, done at 186.5 us, 61.4 uV after trim.
    * - R3
      - The trim step follows the constant-gm bias and spans 75 to 220 uV over corners, so a code found at 27 C
@@ -41,8 +42,8 @@ are listed in ``signoff/pending``.
      - blocks offset_trimmed in use
      - DAC reference from a PTAT share and a Vgs/R current through an rppd unit, so the step is flat: 108 to
        114 uV over the three corners in the DAC's block bench.
-     - trim bench at each corner (trim_step, trim_range). The run that holds a 27 C code at -40 and 85 C is not
-       built yet.
+     - trim bench at each corner (trim_step, trim_range), and offset_held, which holds a 27 C code at -40 and
+       85 C (C1).
    * - R4
      - Bursts of 20 to 30 us abort a 60 us search every time, so done never rises and cal shorts the input during
        every burst.
@@ -92,14 +93,16 @@ are listed in ``signoff/pending``.
      - binding rows unproven after layout
      - Every top-level bench includes the core as a listed cell, so once the core has a layout its extracted
        netlist replaces the schematic in every run.
-     - Not built yet: the core is not drawn. Listed as pending.
+     - Every bench of ``signoff/cfia.toml`` runs on the drawn core's extracted netlist, capacitance only. With
+       its wiring resistance the gain falls under its limit (U1), open in ``signoff/pending``
+       (core_wiring_rc).
    * - S2
      - At ss_cold a large input, or a wake-up from outputs parked high, can starve Gm2's input device and latch
        the loop at the rail.
      - blocks function after an overload
      - Outputs are parked low in power-down, never high. The transconductor's input-device drains were lowered
        to about 0.45 V so that Gm2's low side keeps saturation, which also gives 3.2 to 3.8 Vpp of linear swing
-       (dc bench over the three corners, schematic, in the run behind the README table).
+       (dc bench over the three corners, schematic, in the whole run of c2bca3d).
        No clamp was needed on the schematic.
      - burst (supply-up with pd low, then wake-up) at every corner. The signal path's block bench recovers from a
        +-150 mV overload, from a bias restart with pd low and from outputs forced to the rail, at tt, ss_cold and
@@ -185,8 +188,8 @@ are listed in ``signoff/pending``.
      - dc prints ocm_error_mv, m3_vsd_min, fold_vsd_min and input_vsd_min. The trim bench gives no figure
        when its transient stops before its end.
      - dc at the three corners. At ss_cold the output common mode sits 122 mV under vdd/3 and the folding
-       source keeps 0.25 V at 0.6 V a side (dc bench at ss_cold, extracted core, the whole run behind the
-       README table).
+       source keeps 0.25 V at 0.6 V a side (dc bench at ss_cold, extracted core, the whole run of
+       6c5e2f7).
    * - C1
      - A code found at 27 C drifts at the temperature ends with the code held (carried from S3 and T5).
      - blocks offset_trimmed in use
@@ -201,6 +204,16 @@ are listed in ``signoff/pending``.
      - overload_recovery, a row of the project's own: +-150 mV and outputs pulled to vdd, each released onto
        +60 mV, settled to 0.1% within 10 us.
      - overload bench at the three corners.
+   * - U1
+     - The wiring between each transconductor's source node and its degeneration resistor is in series with the
+       resistor (about 230 um of 0.28 um Metal3 between Gm1's devices and R1's array), which capacitance-only
+       extraction cannot see, and the core's ratio row probes at the resistor heads.
+     - blocks gain and gain_mismatch with the core drawn
+     - A Kelvin connection at each resistor head (M1's source on its own strap, M3's drain current on
+       another), or the array beside the input devices with wide straps, for R1 and R2.
+     - Open (core_wiring_rc in ``signoff/pending``): with the core extracted with its resistance the dc bench
+       reads 15.760, 15.779 and 15.738 at tt, ss_cold and ff_hot (nominal draw), under the 15.84 limit, in
+       the reading's own run of f153b6b with ``parasitics = "rc"`` on the core; not rerun here.
    * - U2
      - The whole amplifier's operating point fails by Newton, gmin and source stepping at tt and ss_cold, so
        bandwidth, the four stability rows, noise and offset_held had no value there. At ff_hot source stepping
@@ -219,6 +232,32 @@ are listed in ``signoff/pending``.
        ss_cold and lands on the balanced latch at ff_hot, so every figure comes from the transient start
        (clean-clone run of a0c323f: 993, 823 and 1217 kHz at tt, ss_cold and ff_hot, noise 217 nV/rtHz at tt,
        offset_held worst 187.7 uV at ff_hot).
+   * - U3
+     - The planted fault that must move the model (the CMFB reference one unit short) is caught by the
+       transistors' output swing row, so a model that ignored the CMFB would let it pass.
+     - hides whether the model sees the circuit
+     - A row of the project's own on a figure that the model bench prints (its gain, loop gain or THD).
+     - Open (model_fault_row in ``signoff/pending``).
+   * - U4
+     - On a slow supply ramp the search can run below the 3.0 V floor (ready trips at 2.65 to 2.83 V).
+     - none found; the record should cover it
+     - Keep the search. Record a 1 ms supply ramp at the three corners.
+     - Open (slow_ramp_record in ``signoff/pending``): ``runs/slow_ramp`` holds a 150 us ramp at tt only.
+   * - U5
+     - This table and ``doc/failures.rst`` contradicted the files: the 1000-draw search, the logic bench's
+       ready drops and the dc bench's headroom prints were said to be missing, S1 said the core was not drawn,
+       and figures named "the run behind the README table" after the README moved to another run.
+     - hides the state of coverage
+     - Rewrite the state column and the notes from the runs that made their figures.
+     - Reading. R1, R2, R3, S1, T5, C1 and the failure notes now give their state as the files stand and
+       name the run behind each figure; the other rows were not reread against a new run.
+   * - U6
+     - The whole run costs far more than 150 core-minutes, so CI on a 2-core machine would pass its
+       120-minute limit.
+     - blocks landing on a 2-core machine
+     - Cut the run to 150 core-minutes with every row, draw and corner kept.
+     - Open (cpu_budget in ``signoff/pending``): 384.6 core-minutes by ``cpu-table`` in the clean-clone run
+       of a0c323f, 50 min 12 s on 8 cores.
    * - U7
      - The loops bench read each local loop by Blackman's formula with a 1 F capacitor switched onto M3's
        gate between two ac runs. A transient start begins that capacitor at zero, so the held run could sit at

@@ -217,13 +217,14 @@ Whole-amplifier operating point does not converge
 Transient start stuck after failed stepping
   With a supply ramp of zero, ngspice's transient start begins from the last iterate of the failed gmin or
   source stepping instead of from zero. The ac deck with pure DC supplies and ``optran 1 1 1 20n 40u 0`` had
-  not finished after 12 minutes at tt, where ``optran 0 0 0 20n 40u 0`` (no stepping first) found the running
+  not finished after 12 minutes at tt (copies of the ac deck, extracted core, nominal draw), where ``optran 0 0 0 20n 40u 0`` (no stepping first) found the running
   point in 50 s. A ramp longer than zero clears the node voltages and states first, so every deck now ramps.
 
 Supplies left scaled after the transient start
   After a ramped transient start, ngspice leaves its source factor at 0.5(1 - cos(pi T/R)) for the time T and
   ramp R, so every later solve in the deck sees its sources scaled by that factor. With 40 us over a 10 us
-  ramp the ac that followed an op sat at the all-zero point and read 114 kHz; neither ``option ramptime=0``
+  ramp the ac that followed an op sat at the all-zero point and read 114 kHz (a copy of the ac deck at tt,
+  extracted core); neither ``option ramptime=0``
   nor a new ``optran`` reset it. A two-element RC deck showed the same (0.375 of the source after 1 us over
   0.3 us, 1.0 after 1 us over 0.2 us). The time of every transient start is now an odd multiple of its ramp.
 
@@ -231,7 +232,7 @@ Ordinary operating point with the comparator's latch balanced
   At ff_hot, source stepping converges to a point where the comparator's NAND SR latch sits balanced with both
   outputs at 1.405 V and both gates conducting, and the amplifier draws 852 uA against 478 uA at the running
   point. The analog nodes agree with the running point to a few millivolts, so the loops bench's earlier
-  figures at ff_hot (86.1, 56.8, 93.3 and 85.4 degrees) hardly moved (86.3, 56.8, 93.2 and 84.8 now), but
+  figures at ff_hot (86.1, 56.8, 93.3 and 85.4 degrees) hardly moved (86.3, 56.8, 93.2 and 84.8 in the clean-clone run of a0c323f, extracted core), but
   the point was not the chip's. Every operating-point bench now checks that the decision nodes are at least
   half the supply apart, and solves again by the transient start alone when the ordinary point fails a
   window, after a ``reset``, since a retry that kept the refused solve's device states stopped at ff_hot.
@@ -257,7 +258,7 @@ Local loops read by a switched capacitor
 Held-offset search by operating points
   Each ``op``, ``dc`` or ``ac`` restarts from zero here, even after an ``op`` with nothing changed, and inside
   one DC sweep Newton cannot follow a level shifter's flip, so every trial code cost a full transient start
-  (about 35 s at tt) and one draw about 8 CPU minutes. The bench now runs three transients from zero supply:
+  (about 35 s at tt) and one draw about 8 CPU minutes (offset_held at tt, sample 1, extracted core). The bench now runs three transients from zero supply:
   a search by behavioural successive approximation with the held code read at 27 C, then the held code at
   -40 C and at 85 C. On one draw at tt it found the same code (245) and the same offsets to 0.2 uV as the
   search by operating points. Code edges of 100 ns held a level shifter's input near its threshold and
@@ -287,7 +288,7 @@ Trim transient stopped at a code edge
 
 Outputs held at ground in two ss_cold draws
   In the dc ramp at ss_cold two of twenty draws misread the gain (samples 16 and 20, extracted core, the
-  whole run behind the README's CPU table). Their output common mode at zero input was 61 mV and 6 mV.
+  whole run of 6c5e2f7). Their output common mode at zero input was 61 mV and 6 mV.
   Device currents at that point of sample 20, against sample 1, showed a second stable state: both output
   drivers in triode with their gates near the folding nodes, and the common-mode amplifier at its end, all
   of both tails in its diode. The summing nodes' sinks were a fixed unit plus a one-unit copy of that diode,
@@ -312,7 +313,7 @@ Time step too small just after the supply ramp at ss_cold
   5 us supply ramp ended, with ngspice naming the bridge node. The supply had a dc value and a ramp from zero,
   so ngspice solved the initial point at full supply and then stepped the supply to zero at t = 0. With every
   transient now started by uic from zero supply the THD run at ss_cold runs to its end (-93.6 dB, extracted
-  core, the whole run behind the README table). The dc run's stop came back only with a start-up straight
+  core, the whole run of 6c5e2f7). The dc run's stop came back only with a start-up straight
   into overload, described above.
 
 Drawn core
