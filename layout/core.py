@@ -23,6 +23,7 @@ THICK_OXIDE = (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 PIN3 = (30, 2)
+TEXT2 = (10, 25)
 
 WIRE = 0.28
 PAD = 0.4
@@ -82,6 +83,7 @@ class Block:
         self.shapes = []
         self.pins = []
         self.edge = 0.0
+        self.gate = None
 
     def rect(self, layer, x0, y0, x1, y1):
         self.shapes.append(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -193,6 +195,7 @@ def mos(kind, width, length, fingers, nets, edge=-2.4):
 
     block.pins = [(bulk_x, nets["b"]), (source_x, nets["s"]), (drain_x, nets["d"]), (gate_x, nets["g"])]
     block.edge = edge
+    block.gate = nets["g"]
     return block
 
 
@@ -246,12 +249,13 @@ def resistors(pitch=5.5):
             block.via(1, outside, y)
         block.vertical(2, outside, edge, far_y)
 
-    # terminals
+    # terminals, each head with the input source's strap on the left and the feedback drain's on the right
     block.pins = [(-1.3, "vss"), ((count - 1) * pitch + near[2] + 1.3, "vss")]
     for index, net in ((17, "s2p"), (18, "s1p"), (19, "s1n"), (20, "s2n")):
-        block.via(1, centre(index), near_y)
-        block.vertical(2, centre(index), edge, near_y)
-        block.pins.append((centre(index), net))
+        for x, name in ((centre(index) - 0.6, net), (centre(index) + 0.6, feed(net))):
+            block.via(1, x, near_y)
+            block.vertical(2, x, edge, near_y)
+            block.pins.append((x, name))
     block.edge = edge
     return block
 
@@ -294,7 +298,17 @@ def place(block, dx, dy, mirror=False):
         moved.shapes.append(copy)
     moved.pins = [(x + dx, net) for x, net in block.pins]
     moved.edge = block.edge + dy
+    moved.gate = block.gate
     return moved
+
+
+def feed(net):
+    """The track of a feedback device's drain on a source node.
+
+    It meets the input device's source track only at the resistor head, so the loop's signal current never
+    flows in the wire through which the loop forces the head's voltage. That wire carries M1's constant current.
+    """
+    return f"{net}:feed"
 
 
 def pair_nets(name, gate_p, gate_n, source_p, source_n, out_p, out_n, bias_n, bias_p):
@@ -317,8 +331,8 @@ def rows(pairs):
     gm1, gm2 = pairs
 
     def upper_side(net, feedback_first):
-        feedback_p = terminals(net["sp"], net["g3p"], net["fp"], "vdd")
-        feedback_n = terminals(net["sn"], net["g3n"], net["fn"], "vdd")
+        feedback_p = terminals(feed(net["sp"]), net["g3p"], net["fp"], "vdd")
+        feedback_n = terminals(feed(net["sn"]), net["g3n"], net["fn"], "vdd")
         loads = [("p", "12u", "1u", 2, terminals(net["ibp"], net["ibp"], "vdd", "vdd")),
                  ("p", "12u", "1u", 2, terminals(net["vcg"], net["ibp"], "vdd", "vdd")),
                  ("p", "12u", "1u", 2, terminals(net["g3p"], net["ibp"], "vdd", "vdd")),
@@ -457,6 +471,18 @@ def main():
         cell.add(gdstk.rectangle((low - PAD / 2, y - WIRE / 2), (low + PAD / 2, y + WIRE / 2),
                                  layer=PIN3[0], datatype=PIN3[1]))
         cell.add(gdstk.Label(net, (low, y), layer=PIN3[0], texttype=PIN3[1]))
+
+    # source nodes named on an input device's source strap
+    # With resistance extracted, the piece of a net that keeps the bare name is the one under its label,
+    # so benches that probe s1p and the like read the voltage that the input device's source sees.
+    named = set()
+    for block, lower_row in placed:
+        if lower_row or block.gate not in ("inp", "inn", "outp", "outn"):
+            continue
+        source_x, source = block.pins[1]
+        if source not in named:
+            named.add(source)
+            cell.add(gdstk.Label(source, (source_x, top + 1.0), layer=TEXT2[0], texttype=TEXT2[1]))
     library.write_gds(os.path.join(BUILD, "cfia_core.gds"))
 
 
