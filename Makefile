@@ -27,6 +27,8 @@ $(LOGIC): logic/cfia_trim_sar.sv bench/cfia_trim_sar_cosim.sv
 	yosys -q -p "read_slang logic/cfia_trim_sar.sv; synth -top cfia_trim_sar; check -assert" -l build/logic/synth.log
 
 burst: build
+	@echo "burst at tt: the nominal run and 10 mismatch draws of about 4 CPU minutes each, so about 10 minutes"
+	@echo "on 8 cores and 25 on 2; signoff prints nothing until every run has ended"
 	$(SIGNOFF) sim signoff/cfia.toml burst --corner tt
 
 pytest:
@@ -36,6 +38,7 @@ pytest:
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: build
+	@echo "whole sign-off of $(CONFIGS) on $(JOBS) jobs: about 340 core-minutes (50 minutes on 8 cores), printed only at the end"
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: build pytest signoff
@@ -63,10 +66,20 @@ crossings: build
 	    echo "$$block $$corner: run failed" >> runs/crossings/output.txt; \
 	done; done
 
-slow-ramp: build
-	mkdir -p runs/slow_ramp
-	echo "$(SIGNOFF) sim $(RECORDS) slow_ramp --corner tt" > runs/slow_ramp/command.txt
-	-$(SIGNOFF) sim $(RECORDS) slow_ramp --corner tt > runs/slow_ramp/output.txt 2>&1
+# the offset search on a 1 ms supply ramp, one folder a corner; make -j2 runs two corners at once
+SLOW_RAMP_CORNERS = tt ss_cold ff_hot
+SLOW_RAMP_RUNS = build/records/slow_ramp
+SLOW_RAMP_TARGETS = $(addprefix slow-ramp-,$(SLOW_RAMP_CORNERS))
+
+.PHONY: $(SLOW_RAMP_TARGETS)
+
+slow-ramp: $(SLOW_RAMP_TARGETS)
+
+$(SLOW_RAMP_TARGETS): slow-ramp-%: build
+	mkdir -p runs/slow_ramp/$*
+	echo "$(SIGNOFF) sim $(RECORDS) slow_ramp --corner $* --out $(SLOW_RAMP_RUNS)/$*" > runs/slow_ramp/$*/command.txt
+	-$(SIGNOFF) sim $(RECORDS) slow_ramp --corner $* --out $(SLOW_RAMP_RUNS)/$* > runs/slow_ramp/$*/output.txt 2>&1
+	-cp $(SLOW_RAMP_RUNS)/$*/spec/table.md $(SLOW_RAMP_RUNS)/$*/spec/values.csv runs/slow_ramp/$*/
 
 clean:
 	rm -rf build
@@ -83,6 +96,17 @@ dac-compare: build
 	for run in $$(ls -dv $(COMPARE_RUNS)/tt_sample_*); do \
 	  echo "$${run##*/}"; grep -E "_(bit|unit) = |elapsed" $$run/run.log; \
 	done > runs/dac_compare/samples.txt
+
+# the whole amplifier's gain with the core extracted with its wiring resistance, 20 draws at each corner
+CORE_RC = $(SIGNOFF) sim bench/core_rc.toml dc --samples 20 -j 2
+CORE_RC_RUNS = build/signoff/core_rc.sim.dc/spec
+
+.PHONY: core-rc
+core-rc: build
+	mkdir -p runs/core_rc
+	echo "$(CORE_RC)" > runs/core_rc/command.txt
+	-$(CORE_RC) > runs/core_rc/output.txt 2>&1
+	cp $(CORE_RC_RUNS)/table.md $(CORE_RC_RUNS)/values.csv runs/core_rc/
 
 # the drawn core from the kit's PCells; the folder layout/ shares the name, so the target is phony
 .PHONY: layout
