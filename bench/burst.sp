@@ -21,6 +21,10 @@ vrequest pd_request 0 pwl(0 0 80u 0 80.002u {vdd_logic} 90u {vdd_logic} 90.002u 
 .tran 100n 151u 0 100n
 .control
 set num_threads=1
+
+* ngspice lowers trtol from 7 to 1 when a circuit holds XSPICE devices, which cost the burst half as many
+* steps again. 7 is what every other transient of the project runs with.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn) v(pd) v(done) v(strobe) v(vdd) v(vdd_logic)

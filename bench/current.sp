@@ -5,7 +5,8 @@ vsig sig 0 0
 vpd pd 0 pwl(0 0 40u 0 40.002u {vdd_logic})
 vcal cal 0 0
 
-.tran 20n 150u uic
+* averages only, so the step may grow to 100 ns (the 20 ns print step would otherwise cap it)
+.tran 20n 150u 0 100n uic
 .control
 run
 meas tran iactive avg i(vammeter) from=30u to=40u

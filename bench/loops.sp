@@ -74,9 +74,13 @@ save point_current point_common point_ready point_method point_latch
 * balanced at mid-supply (852 uA at ff_hot), so a first point outside the windows is solved once
 * more by the transient start alone, and the later runs go the way that found the first point.
 * The time is an odd multiple of the ramp, so that ngspice's source factor ends at 1, and the
-* 30 ns step is the one that landed at every corner and draw tried (see the ac bench).
+* step is the ac bench's, 40 ns at the hot corner and 30 ns elsewhere.
+set start_step = 30n
+if $temp > 50
+  set start_step = 40n
+end
 foreach ordinary 1 0
-  optran $ordinary $ordinary $ordinary 30n 30u 10u
+  optran $ordinary $ordinary $ordinary $start_step 30u 10u
   alter @vbreakp[acmag] = 0.5
   alter @vbreakn[acmag] = 0.5
   alter @vbreakn[acphase] = 180
@@ -117,7 +121,7 @@ foreach ordinary 1 0
   reset
 end
 if op_transient
-  optran 0 0 0 30n 30u 10u
+  optran 0 0 0 $start_step 30u 10u
 end
 set curplottitle = main
 set main = $curplot

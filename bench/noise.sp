@@ -39,11 +39,16 @@ set num_threads=1
 * ff_hot), so a point outside the windows is solved once more by the transient start alone.
 * ngspice leaves its source factor at 0.5 * (1 - cos(pi * time / ramp)) after the transient start,
 * so the time must be an odd multiple of the ramp or every later solve sees scaled supplies.
-* The transient start blows up to nan within its first steps at some corners and draws, and
-* which ones changes with the step (20, 40, 50, 70 and 100 ns each failed somewhere). A 30 ns
-* step over a 30 us start with a 10 us ramp landed at tt, ss_cold and ff_hot in every draw tried.
+* The transient start blows up to nan within its first steps at some corners, and which ones
+* changes with the step and with the netlist. Over 20 to 60 ns no step landed at all three corners
+* with the Kelvin-strapped core: 30 ns lands at tt and ss_cold, 40 ns at tt and ff_hot, so the hot
+* corner takes 40 ns.
+set start_step = 30n
+if $temp > 50
+  set start_step = 40n
+end
 foreach ordinary 1 0
-  optran $ordinary $ordinary $ordinary 30n 30u 10u
+  optran $ordinary $ordinary $ordinary $start_step 30u 10u
   noise v(outp, outn) vsig lin 2 1k 2k
 
   * operating point of this noise analysis

@@ -5,7 +5,8 @@ vsig sig 0 0
 vcal cal 0 0
 vpd pd 0 pwl(0 0 150u 0 150.002u {vdd_logic} 200u {vdd_logic} 200.002u 0)
 
-.tran 50n 250u uic
+* the step may grow to 200 ns between events (the 50 ns print step would otherwise cap it)
+.tran 50n 250u 0 200n uic
 .control
 alterparam supply_ramp=100u
 reset
