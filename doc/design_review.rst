@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by readers who had no part in it and who had only the specification and the
 plan. They worked concrete cases by hand and reported the faults below (R1 to R9). A second reading of the plan
 added S1 to S3. The first cut was then read as at a design review, netlists, benches and runs, which added T1
-to T9. A reading of the drawn core, the model and the logic gave U1 to U7. U2 and U7 (operating points and
-local loops) are closed; U1, U3, U4 and U6 stay open in ``signoff/pending``, and U5 is closed in part. Each row gives the failing case, its severity, the fix and the test or run that covers it. The
+to T9. A reading of the drawn core, the model and the logic gave U1 to U7. All but U6 (the cost of the whole
+run) are closed, and U6 stays open in ``signoff/pending``. Each row gives the failing case, its severity, the fix and the test or run that covers it. The
 last column says where that test stands in the current build; rows of the specification that are not met yet
 are listed in ``signoff/pending``.
 
@@ -24,8 +24,8 @@ are listed in ``signoff/pending``.
      - blocks offset_trimmed
      - Comparator sized for 1.0 mV sigma (input devices of 128 um² each). A half-step DAC cell on one side during
        the search and dumped after it, so the held code's residual is centred. DNL and noise in the budget.
-     - comp bench, comparator_offset over 20 draws a corner (0.61 mV sigma at tt); burst offset_trimmed over
-       10 draws a corner. ``make offset-search`` (``runs/offset_search``, model from 20 simulated draws at tt,
+     - comp bench, comparator_offset over 20 draws a corner (0.61 mV sigma at tt, 0.70 mV at ff_hot); burst
+       offset_trimmed over 10 draws a corner (worst 118.2 uV, ss_cold, run of fffc7fc). ``make offset-search`` (``runs/offset_search``, model from 20 simulated draws at tt,
        extracted core): 1000 drawn amplifiers, worst 160.2 uV, none over 500 uV.
    * - R2
      - The search can run before vdd is usable: on a slow harvested ramp it ends near 1.5 V and keeps a random
@@ -34,8 +34,9 @@ are listed in ``signoff/pending``.
      - A ready flag from the bias block (bias running, vdd above about 2.7 V), synchronised in the logic. The
        search starts after 16 clocks of ready and restarts if ready falls before done.
      - The logic bench drops ready in the cal phase and after 1, 5 and 8 strobes, and checks that the search
-       restarts from the middle (logic_bench, 0 failures in the clean-clone run of a0c323f). ``make slow-ramp`` (150 us ramp, rst_n at 1.3 V, tt, schematic core, ``runs/slow_ramp``):
-       ready at 2.76 V, first strobe 28 us later, done at 186.5 us, 61.4 uV after trim.
+       restarts from the middle (logic_bench, 0 failures in the clean-clone run of fffc7fc). ``make slow-ramp``
+       (1 ms ramp, rst_n at 1.3 V, schematic core, ``runs/slow_ramp``): ready at 2.745, 2.719 and 2.818 V at
+       tt, ss_cold and ff_hot, the first strobe after ready at each, 67.9, 69.9 and 68.2 uV after trim.
    * - R3
      - The trim step follows the constant-gm bias and spans 75 to 220 uV over corners, so a code found at 27 C
        misses by 0.6 to 0.9 mV at -40 or 85 C.
@@ -50,8 +51,9 @@ are listed in ``signoff/pending``.
      - blocks function in the field
      - The first search after reset runs to the end with the analog on, whatever pd_request does. pd follows
        pd_request only after done.
-     - Written into the RTL and run in the burst bench. The logic bench cases with 20 and 30 us bursts are not
-       built yet.
+     - Written into the RTL and run in the burst bench. The logic bench runs bursts of 20 and 30 us during the
+       first search and after done, and checks that the search ends and the code holds (logic_bench, 0
+       failures in the clean-clone run of fffc7fc).
    * - R5
      - Level shifters were to be tested at 1.2 V while ss_cold sets vdd_logic to 1.08 V.
      - function and wake-up may pass in CI and fail on silicon
@@ -63,23 +65,22 @@ are listed in ``signoff/pending``.
      - The top stack at ss_cold needs 3.05 V at outp = 1.6 V, and the plan gave the folding node two voltages.
      - costs output_swing and THD margin at ss_cold
      - One folding-node voltage, input devices at gm/ID about 20, VOCM = vdd/3.
-     - dc bench (gain, swing_vpp). The signal path's block bench prints the Vsd of M3, the folding source and
-       Gm2's input device (at ss_cold: 0.50 and 1.02 V across M3, 0.28 V across the folding source); the top-level
-       dc bench does not print them at +-0.6 V a side yet.
+     - dc bench (gain, swing_vpp, and the Vsd of M3, the folding source and Gm2's input device at +-0.6 V a
+       side, T9).
    * - R7
      - The loop crossover is 1/(pi R2 Cc), twice the plan's, and the third harmonic at 30 kHz sees less loop
        gain than budgeted, so THD reaches -59.2 dB at ss_cold.
      - blocks thd at ss_cold
      - Cc of about 1.9 pF for a crossover near 1 MHz, output pole above 6 fc.
-     - loops bench prints pm_main_deg, the crossover and the loop gain at 30 kHz; it needs the amplifier's DC
-       operating point, which does not converge yet (pending). The signal path's block bench gives 86.4 degrees,
-       947 kHz and 30.0 dB at tt, 795 kHz and 28.5 dB at ss_cold. thd at every corner.
+     - loops bench at the three corners prints pm_main_deg, the crossover and the loop gain at 30 kHz, on the
+       operating point of U2. thd at every corner.
    * - R8
      - The CPU count left out the THD and model runs, the faults, the core's DRC, LVS and extraction, and the
        flow.
      - costs the 30-minute CI aim
-     - THD over 1.2 settling and 2 measured periods, trim as one DC sweep, faults aimed at short benches.
-     - One timed ``signoff run``; the figure is in the README.
+     - THD over 1.2 periods of settling and 2 measured periods, faults aimed at short benches. The trim stays a
+       512-code transient, since a DC sweep cannot follow the level shifters (U2).
+     - One timed ``signoff run``, whose CPU table by bench is in the README (U6).
    * - R9
      - The resistor ratio was budgeted from the process specification; the kit's mismatch model gives 0.42% at
        3 sigma for a 2 um wide unit.
@@ -93,9 +94,8 @@ are listed in ``signoff/pending``.
      - binding rows unproven after layout
      - Every top-level bench includes the core as a listed cell, so once the core has a layout its extracted
        netlist replaces the schematic in every run.
-     - Every bench of ``signoff/cfia.toml`` runs on the drawn core's extracted netlist, capacitance only. With
-       its wiring resistance the gain falls under its limit (U1), open in ``signoff/pending``
-       (core_wiring_rc).
+     - Every bench of ``signoff/cfia.toml`` runs on the drawn core's extracted netlist, capacitance only. The
+       wiring resistance is inside the core's own ratio row and the ``make core-rc`` record (U1).
    * - S2
      - At ss_cold a large input, or a wake-up from outputs parked high, can starve Gm2's input device and latch
        the loop at the rail.
@@ -187,9 +187,8 @@ are listed in ``signoff/pending``.
      - hides swing margin; a figure that does not come from its run
      - dc prints ocm_error_mv, m3_vsd_min, fold_vsd_min and input_vsd_min. The trim bench gives no figure
        when its transient stops before its end.
-     - dc at the three corners. At ss_cold the output common mode sits 122 mV under vdd/3 and the folding
-       source keeps 0.25 V at 0.6 V a side (dc bench at ss_cold, extracted core, the whole run of
-       6c5e2f7).
+     - dc at the three corners. At ss_cold ocm_error_mv reads 17.6 mV and the folding source keeps 0.25 V
+       at 0.6 V a side (dc bench at ss_cold, extracted core, the clean-clone run of fffc7fc).
    * - C1
      - A code found at 27 C drifts at the temperature ends with the code held (carried from S3 and T5).
      - blocks offset_trimmed in use
@@ -211,16 +210,20 @@ are listed in ``signoff/pending``.
      - blocks gain and gain_mismatch with the core drawn
      - A Kelvin connection at each resistor head (M1's source on its own strap, M3's drain current on
        another), or the array beside the input devices with wide straps, for R1 and R2.
-     - Open (core_wiring_rc in ``signoff/pending``): with the core extracted with its resistance the dc bench
-       reads 15.760, 15.779 and 15.738 at tt, ss_cold and ff_hot (nominal draw), under the 15.84 limit, in
-       the reading's own run of f153b6b with ``parasitics = "rc"`` on the core; not rerun here.
+     - Closed. Each feedback device's drain reaches its resistor head on a track of its own and the input
+       device's source strap lands beside it, so 1.36 ohm of wiring is shared with the signal current, against
+       68 to 102 ohm before. ``signoff/core.toml`` extracts the core with its resistance, and its ratio row
+       reads four-wire from the feedback drains to the input sources: 16.011, 16.010 and 15.996 at tt, ss_cold
+       and ff_hot (fffc7fc). ``make core-rc`` (``runs/core_rc``, whole amplifier, core extracted with its
+       resistance, 20 draws a corner): gain 15.991, 15.990 and 15.993 at worst at tt, ss_cold and ff_hot, at
+       most 16.044.
    * - U2
      - The whole amplifier's operating point fails by Newton, gmin and source stepping at tt and ss_cold, so
        bandwidth, the four stability rows, noise and offset_held had no value there. At ff_hot source stepping
        converges, but with the comparator's SR latch balanced and 852 uA drawn, which no window caught.
      - blocks bandwidth, the stability rows and offset_held
      - The operating-point benches take pure DC supplies and run ngspice's ordinary method first, then the
-       transient start (``optran 1 1 1 30n 30u 10u``, its time an odd multiple of its ramp, see
+       transient start (``optran 1 1 1 30n 30u 10u``, 40 ns at the hot corner, its time an odd multiple of its ramp, see
        ``doc/failures.rst``). Every analysis solves its own point, and each prints its supply current, output
        common mode, ready, the distance between the comparator's decision nodes and whether a DC method or the
        transient start found it (a marker node held by 1 s of RC), read inside the ac by probes that multiply
@@ -229,35 +232,44 @@ are listed in ``signoff/pending``.
        second miss refuses the run. offset_held reads settled transients instead (C1).
      - ac and loops at the three corners, noise at tt, offset_held over 10 draws at each corner, with the
        method in each run's log; bias_static_start at the three corners. The ordinary method fails at tt and
-       ss_cold and lands on the balanced latch at ff_hot, so every figure comes from the transient start
-       (clean-clone run of a0c323f: 993, 823 and 1217 kHz at tt, ss_cold and ff_hot, noise 217 nV/rtHz at tt,
-       offset_held worst 187.7 uV at ff_hot).
+       ss_cold and fails at ff_hot, so every figure comes from the transient start (clean-clone run of
+       fffc7fc: 970, 806 and 1185 kHz at tt, ss_cold and ff_hot, noise 217 nV/rtHz at tt, offset_held worst
+       272.4 uV at tt).
    * - U3
      - The planted fault that must move the model (the CMFB reference one unit short) is caught by the
        transistors' output swing row, so a model that ignored the CMFB would let it pass.
      - hides whether the model sees the circuit
-     - A row of the project's own on a figure that the model bench prints (its gain, loop gain or THD).
-     - Open (model_fault_row in ``signoff/pending``).
+     - model_loop_gain, a row of the project's own: the model's DC loop gain at least 66 dB, the loop's 0.05%
+       share of the gain window. A second fault entry plants the same slip against it.
+     - model bench at the three corners: 95.5, 94.6 and 93.1 dB (fffc7fc). Under the fault the model reads
+       51.4 dB at tt and 32.1 dB at ss_cold (fault check of fffc7fc), and 92.7 dB at ff_hot, where the slip
+       shows in THD alone (-72.3 dB).
    * - U4
      - On a slow supply ramp the search can run below the 3.0 V floor (ready trips at 2.65 to 2.83 V).
      - none found; the record should cover it
      - Keep the search. Record a 1 ms supply ramp at the three corners.
-     - Open (slow_ramp_record in ``signoff/pending``): ``runs/slow_ramp`` holds a 150 us ramp at tt only.
+     - ``make slow-ramp`` (``runs/slow_ramp``, 1 ms ramp, schematic core): ready rose at 2.745 V (tt), 2.719 V
+       (ss_cold) and 2.818 V (ff_hot); the search ran from 2.838 to 2.947 V, 2.806 to 2.905 V and 2.920 to
+       3.039 V and found codes 255, 255 and 256; the offset read 67.9, 69.9 and 68.2 uV with the supply
+       settled.
    * - U5
      - This table and ``doc/failures.rst`` contradicted the files: the 1000-draw search, the logic bench's
        ready drops and the dc bench's headroom prints were said to be missing, S1 said the core was not drawn,
        and figures named "the run behind the README table" after the README moved to another run.
      - hides the state of coverage
      - Rewrite the state column and the notes from the runs that made their figures.
-     - Reading. R1, R2, R3, S1, T5, C1 and the failure notes now give their state as the files stand and
-       name the run behind each figure; the other rows were not reread against a new run.
+     - Reading. The state column was reread row by row against the files and the clean-clone run of fffc7fc,
+       which is also the run behind the README and the datasheet. R4, R6, R7 and R8 said that built parts were
+       missing and now say what runs. The failure notes keep the figures of the runs they name, and their
+       statements of the present state give that run's figures.
    * - U6
      - The whole run costs far more than 150 core-minutes, so CI on a 2-core machine would pass its
        120-minute limit.
      - blocks landing on a 2-core machine
      - Cut the run to 150 core-minutes with every row, draw and corner kept.
-     - Open (cpu_budget in ``signoff/pending``): 384.6 core-minutes by ``cpu-table`` in the clean-clone run
-       of a0c323f, 50 min 12 s on 8 cores.
+     - Open (cpu_budget in ``signoff/pending``): 341.2 core-minutes by ``cpu-table`` in the clean-clone run
+       of fffc7fc, 48 min 16 s on 8 cores, against 384.6 before (burst 131.8 against 178.1). The attempts are
+       in ``doc/failures.rst`` under Simulation cost.
    * - U7
      - The loops bench read each local loop by Blackman's formula with a 1 F capacitor switched onto M3's
        gate between two ac runs. A transient start begins that capacitor at zero, so the held run could sit at
@@ -267,6 +279,6 @@ are listed in ``signoff/pending``.
        in the positive half of each transconductor) onto a new net, joined by a zero-volt source and fed by a
        zero-amp source. Middlebrook's voltage and current runs give each local loop with the circuit the same
        in every ac run, as for the common-mode loop. Each run's point is checked as in U2.
-     - loops at the three corners: the seven points of each corner agree, and the local loops read 92.4 to
-       93.3 degrees (Gm1) and 84.8 to 85.9 degrees (Gm2), crossing at 17.6 to 32.9 MHz (clean-clone run of
-       a0c323f).
+     - loops at the three corners: the seven points of each corner agree, and the local loops read 91.5 to
+       92.4 degrees (Gm1) and 84.9 to 86.0 degrees (Gm2), crossing at 17.6 to 32.4 MHz (clean-clone run of
+       fffc7fc).

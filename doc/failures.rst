@@ -91,6 +91,12 @@ Time step too small in the DAC block bench
   with ngspice naming pd. A 10 ns step limit in that bench clears it. The cause was not found, and the limit is
   a bench setting, not a circuit fix.
 
+Slow-ramp record with the clock held until reset
+  To save time steps over the 1 ms supply ramp, the slow-ramp deck first held the clock low until the reset
+  release. The search never ended and the code read 0, because rst_n is low from time zero and never falls,
+  so Icarus applies the reset only at a clock edge and the registers stayed unknown. The deck refused, as it
+  must when done never rises. The clock now starts 5 us before the release.
+
 Bias, level shifter and comparator
 ----------------------------------
 
@@ -148,7 +154,8 @@ Operating point in the zero-current state
 
 Supply current read 9.8 mA
   The first current bench measured the supply that also excites the 350 ohm bridge. The amplifier's own current
-  is now read through a 0 V source in its supply pin: 352 uA active and 52 nA in power-down at tt.
+  is now read through a 0 V source in its supply pin: 352 uA active and 52 nA in power-down at tt then, and
+  366.05 uA and 33.6 nA in the clean-clone run of fffc7fc.
 
 DC sweeps stalled under mismatch and at ss_cold
   The dc and trim benches first swept the input and the code as DC analyses. At ss_cold and in most mismatch
@@ -246,7 +253,14 @@ Transient start blows up to nan
   nothing, and an ordinary transient on the same ramp runs to its end, so the fault lies in the transient
   start's numerics and not in the circuit. Seeding the ac from an ordinary transient did not work either:
   Newton and gmin stepping from its end point met a singular matrix, and a short transient start from an op
-  solution landed 35 uA away.
+  solution landed 35 uA away. After the core's redraw with Kelvin straps, which changed only its wiring
+  capacitance on this extraction, the 30 ns start stopped at ff_hot in the ac and loops benches of the whole
+  run of 9e1cb11. A scan of the ac deck (nominal draw, 30 us start, 10 us ramp) found no step that lands at
+  all three corners. 30 ns landed at tt and ss_cold, 33 ns at tt and ff_hot, 35 ns at tt alone, 40 ns at tt
+  and ff_hot, 45 ns at tt and ss_cold and 60 ns at ss_cold alone, and 20, 25 and 50 ns stopped at ff_hot,
+  the only corner where they were tried. A 50 us start or a 6 us ramp at 30 ns stopped at ff_hot too. The
+  ac, noise and loops benches now start at 30 ns, and at 40 ns at the hot corner. That choice holds only for
+  this netlist and must be checked again at every corner whenever the netlist changes.
 
 Local loops read by a switched capacitor
   The loops bench read each local loop by Blackman's formula, with a 1 F capacitor switched onto M3's gate
@@ -312,8 +326,8 @@ Time step too small just after the supply ramp at ss_cold
   At ss_cold the THD run and one of twenty mismatch draws of the dc run stopped at 5.8 us, 0.8 us after the
   5 us supply ramp ended, with ngspice naming the bridge node. The supply had a dc value and a ramp from zero,
   so ngspice solved the initial point at full supply and then stepped the supply to zero at t = 0. With every
-  transient now started by uic from zero supply the THD run at ss_cold runs to its end (-93.6 dB, extracted
-  core, the whole run of 6c5e2f7). The dc run's stop came back only with a start-up straight
+  transient now started by uic from zero supply the THD run at ss_cold runs to its end (-93.6 dB in the whole
+  run of 6c5e2f7, -97.3 dB in the clean-clone run of fffc7fc, extracted core). The dc run's stop came back only with a start-up straight
   into overload, described above.
 
 Drawn core
@@ -336,6 +350,24 @@ Unpowered core bench needed a shunt at ss_cold
   ngspice's transient fallback, because the inner gates and drains reach ground only through junctions. The
   bench sets a 1e12 ohm shunt on every node, which draws femtoamps.
 
+Degeneration wiring in series with R1 and R2
+  R1's array sits at the far right of the core and Gm1's devices at the left, and each source node reached
+  its resistor head over about 230 um of 0.28 um Metal3 that also carried the feedback device's signal
+  current (81 to 102 ohm a side for R1, 68 to 73 ohm for R2, from the resistance extraction). With the core
+  extracted with resistance the whole amplifier's gain read 15.760 at tt, under the 15.84 limit, against
+  15.998 with capacitance only. Each feedback device's drain now reaches its resistor head on a Metal3 track
+  of its own, and the input device's source strap, which carries only its constant 15 uA, lands on the same
+  head 1.2 um away, so the wiring shared with the signal current is 1.36 ohm. The gain on the resistance
+  extraction reads 15.990 to 16.044 over 20 draws at each corner (``make core-rc``).
+
+Piece names of the resistance extraction
+  With resistance extracted, the piece of a labelled net that keeps the bare name sits at the label. With no
+  label it sat wherever Magic put the net's node, in the old layout an arbitrary input source. Each source
+  net now has its label on an input device's source strap, so the ratio bench reads the voltage there, and
+  it drives the test voltage on a piece that Magic numbers (``__label12xt0`` and so on). The bench refuses
+  when a test source finds no resistor chain, which a renumbered piece would cause; it did so on a
+  capacitance-only extraction.
+
 Model
 -----
 
@@ -346,8 +378,8 @@ Model THD 3 dB better than the transistors
   both pairs driven as the loop drives them, gave a third harmonic 1 dB larger than the DC curves and turned by
   about 30 degrees: the local loops' finite bandwidth. A sine record of the summing stage in a linear feedback
   loop gave a third harmonic about a third of the core's, in a phase that adds. Both records now give the
-  harmonics, and the model reads -100.1 dB at tt (0.43 dB from the transistors), -97.6 dB at ss_cold (0.42 dB)
-  and -97.0 dB at ff_hot (0.12 dB), model bench at each corner.
+  harmonics, and the model reads -100.2 dB at tt (0.44 dB from the transistors), -97.7 dB at ss_cold (0.44 dB)
+  and -97.0 dB at ff_hot (0.12 dB), model bench at each corner in the clean-clone run of fffc7fc.
 
 Model held Gm2 at a guessed output common mode
   A first sweep held Gm2's gates at 1.0 V. The third harmonic moved by 8.7 dB between 0.9 and 1.1 V, because the
@@ -377,7 +409,50 @@ Burst on a digital clock voided by the logic
   the supply ramp: a digital edge reaches the logic before the analog step is accepted, and a rejected step
   leaves the logic ahead. An ngspice error voids a sign-off run, so the clock stays analog. A larger maximum
   step stopped the transient in the search, and the logic's own step tolerance set back to its default moved
-  the wake-up by 1.4%; neither went in.
+  the wake-up by 1.4%. Neither went in then. The step tolerance went in later (below).
+
+XSPICE devices tighten the whole burst's time step
+  ngspice sets trtol to 1 in any circuit that holds XSPICE devices, against the 7 that every other transient
+  of the project runs with, so the burst took about one and a half times the steps it takes at 7. With
+  ``set xtrtol=7`` the burst at tt took 10135 steps and 301 s against 14796 steps and 376 s (nominal draw,
+  extracted core, both run beside other jobs). The offsets read the same within 0.001 uV and the error within
+  0.0001%, and the wake-up read 2.386 us against 2.406 us, and 2.410 us with trtol 1 and reltol 1e-5, so the
+  settling time carries about 1% of time-step error, against a limit four times the figure. The clock was
+  also tried as a 1 MHz sine into the logic's bridge, which sets no breakpoints where a pulse's edges hold the
+  step small twice a microsecond. That took 250 s at tt, but in the whole run of 9e1cb11 draw 8 at ff_hot
+  stopped with a time step too small at 40.3 us. The same draw runs to its end with the pulse clock and
+  trtol 7 (74.69 uV), so the clock stays a pulse.
+
+Print step capping the time step
+  ngspice caps the time step at the print step when a transient gives no maximum step. The comparator's
+  strobes ran at 5 ns steps throughout, and the current and start-up benches at 20 ns and 50 ns. With a cap of
+  50 ns the comparator bench took half the time and every decision stayed (two draws at ss_cold and at
+  ff_hot), but in the whole run of 9e1cb11 draw 10 at ff_hot stopped with a time step too small at its second
+  strobe, so the comparator keeps 5 ns. The current bench at 100 ns took 38 s against 98 s and read 366.050 uA and 33.637 nA against
+  366.050 uA and 33.647 nA, and the start-up bench at 200 ns took 54 s against 82 s and read 1.2040 us against
+  1.2043 us (tt, nominal). The wake-up and overload benches at 100 ns moved their settling times by 1.8% and
+  0.5% and keep their 20 ns.
+
+Trim codes in Gray order
+  Stepping the trim code in Gray order toggles one bit a step, against two on average in binary order. At tt
+  the transient took 1067 s against 1245 s, but the steps read 66.9 to 204.9 uV against 135.8 to 136.1 uV
+  (range 34.674 mV in both). A Gray step can jump 256 codes, and 0.9 us of settling leaves about 0.4% of such a
+  jump on the reading. The trim stays in binary order, where every step moves the output by one code.
+
+Charge tolerance raised for the static benches
+  The truncation-error test holds the step small through the fast edges of nodes with a few femtofarads, whose
+  charge sits under ngspice's charge tolerance (chgtol, 1e-14 C). At 1e-13 C the dc bench took 17 s against
+  28 s with the gain unchanged (15.9987) and the swing 0.2 mV lower, and the first 40 us of the trim took 1459
+  steps against 2722 (tt). But the burst's wake-up read 1.977 us against 2.371 us, because the bias start-up
+  charges small nodes with small currents. The whole trim at tt took 567 s against 1245 s with the same range
+  and steps, but at ss_cold and ff_hot it stopped with a time step too small on the bridge node within the
+  first 2 us, and offset_held's transient at -40 C stopped at 2.6 us. The tolerance stays at its default.
+
+Trim's steps are set by truncation error
+  About a quarter of the trim's time steps are rejected. Raising the Newton limit per step (itl4) from 10 to 40
+  changed no count over the first 60 us (23500 iterations, 4767 steps, 1754 rejected, tt), so the rejections
+  come from the truncation-error test, not from Newton failing. KLU took more than twice as long as the default
+  solver on the same 60 us and was stopped.
 
 Input switch PMOS with no current
   A profile of the burst at ss_cold put three quarters of its time in the device models, and about a quarter of

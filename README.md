@@ -58,96 +58,103 @@ node's power-down request and the code is held until the next reset.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` of commit a0c323f on a clean clone, with an empty HOME, on an
-8-core machine with nothing else running. It took 50 min 12 s, of which `signoff run signoff/cfia.toml` spent
-2928 s in its spec check. The figures are transistor simulations with the drawn core (`cfia_core`) from its
-extracted layout and every other block from its schematic with estimated wire loads. Signoff's own status
-column calls that "on the schematic", because most blocks are. The model row compares the Python model with
-the whole amplifier's THD run at the same corner, and the logic and flow rows come from Icarus and OpenROAD.
-The table is the run's own `spec/table.md`. Every row is met except the noise stretch row, which gates nothing,
-so the verdict of `signoff/cfia.toml` is SIGNOFF PASS. The project's own open items (noise, the cost of the
-run, the core's wiring on a resistance extraction and others) are in `signoff/pending`. In the same run
-`signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, LVS matched, the degeneration ratio row met and the
-planted layout fault caught.
+Every figure below comes from one `bash .ci/run` of commit fffc7fc on a clean clone, with an empty HOME, on an
+8-core machine with nothing else running. It took 48 min 16 s, of which `signoff run signoff/cfia.toml` spent
+2524 s in its spec check. The figures are transistor simulations with the drawn core (`cfia_core`) from its
+extracted layout (capacitance only) and every other block from its schematic with estimated wire loads.
+Signoff's own status column calls that "on the schematic", because most blocks are. The model rows come from
+the Python model at each corner, and the logic and flow rows from Icarus and OpenROAD. The table is the run's
+own `spec/table.md`. Every row is met except the noise stretch row, which gates nothing, so the verdict of
+`signoff/cfia.toml` is SIGNOFF PASS. The project's own open items (noise, the cost of the run and others) are
+in `signoff/pending`. In the same run `signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, LVS matched,
+the degeneration ratio read four-wire on the core extracted with its wiring resistance (16.011, 16.010 and
+15.996 at tt, ss_cold and ff_hot) and the planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Burst error after trim and wake-up, typical corner | at most 2 | 0.0486 | % | tt | 0.0486 | 0.0486 | met on the schematic |
-| Burst error after trim and wake-up, of full scale, over the mismatch run | at most 2 | 0.1112 | % | tt sample 10 | 0.0005 | 0.1112 | met on the schematic |
+| Burst error after trim and wake-up, typical corner | at most 2 | 0.042 | % | tt | 0.042 | 0.042 | met on the schematic |
+| Burst error after trim and wake-up, of full scale, over the mismatch run | at most 2 | 0.1568 | % | ss_cold sample 8 | 0.0044 | 0.1568 | met on the schematic |
 | Closed-loop gain | at least 15.84, at most 16.16 | 15.998 | V/V | ss_cold | 15.998 | 15.999 | met on the schematic |
-| Closed-loop gain under mismatch | at least 15.84, at most 16.16 | 16.031 | V/V | ff_hot sample 18 | 15.971 | 16.031 | met on the schematic |
-| THD at 10 kHz, 150 mVpp differential in, 10 pF on each output | at most -60 | -96.849 | dB | ff_hot | -99.687 | -96.849 | met on the schematic |
-| THD at 10 kHz, typical corner (stretch) | at most -70 | -99.687 | dB | tt | -99.687 | -99.687 | met on the schematic (stretch) |
+| Closed-loop gain under mismatch | at least 15.84, at most 16.16 | 16.032 | V/V | ff_hot sample 8 | 15.98 | 16.032 | met on the schematic |
+| THD at 10 kHz, 150 mVpp differential in, 10 pF on each output | at most -60 | -96.86 | dB | ff_hot | -99.758 | -96.86 | met on the schematic |
+| THD at 10 kHz, typical corner (stretch) | at most -70 | -99.758 | dB | tt | -99.758 | -99.758 | met on the schematic (stretch) |
 | Differential output swing held within 1% incremental gain | at least 2.4 | 3.3431 | V | ss_cold | 3.3431 | 4.4431 | met on the schematic |
-| Input-referred offset after trim, magnitude, over the mismatch run | at most 500 | 178.9 | uV | ff_hot sample 8 | 9.186 | 178.9 | met on the schematic |
-| Input-referred offset before trim, sigma over the mismatch run (reported) | no limit | 1562.6 | uV | tt, sigma of 10 samples | 1520.8 | 1600.9 | measured on the schematic (stretch) |
+| Input-referred offset after trim, magnitude, over the mismatch run | at most 500 | 118.2 | uV | ss_cold sample 8 | 3.0007 | 118.2 | met on the schematic |
+| Input-referred offset before trim, sigma over the mismatch run (reported) | no limit | 1923.5 | uV | tt, sigma of 10 samples | 1877.5 | 2022.8 | measured on the schematic (stretch) |
 | Offset trim range, input-referred, smaller of the two ends | at least 16 | 34.674 | mV | tt | 34.674 | 35.692 | met on the schematic |
-| Largest offset trim step between adjacent codes, input-referred | at most 250 | 141.96 | uV | ss_cold | 136.08 | 141.96 | met on the schematic |
+| Largest offset trim step between adjacent codes, input-referred | at most 250 | 142.28 | uV | ss_cold | 136 | 142.28 | met on the schematic |
 | StrongARM comparator input-referred offset, sigma | at most 2 | 0.7022 | mV | ff_hot, sigma of 20 samples | 0.53729 | 0.7022 | met on the schematic |
-| Power-down release to 0.1% settling, over the mismatch run | at most 10 | 3.7441 | us | ss_cold sample 2 | 1.4146 | 3.7441 | met on the schematic |
+| Power-down release to 0.1% settling, over the mismatch run | at most 10 | 3.7247 | us | ss_cold sample 6 | 1.4116 | 3.7247 | met on the schematic |
 | Trim code bits changed across power-down and wake-up, over the mismatch run | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| -3 dB bandwidth, 10 pF on each output | at least 250 | 823.21 | kHz | ss_cold | 823.21 | 1216.5 | met on the schematic |
-| Phase margin of the differential loop | at least 60 | 86.256 | deg | ff_hot | 86.256 | 87.307 | met on the schematic |
-| Phase margin of the common-mode loop | at least 45 | 56.777 | deg | ff_hot | 56.777 | 67.05 | met on the schematic |
-| Phase margin of the input transconductor's local loop | at least 45 | 92.357 | deg | ss_cold | 92.357 | 93.317 | met on the schematic |
-| Phase margin of the feedback transconductor's local loop | at least 45 | 84.835 | deg | ff_hot | 84.835 | 85.933 | met on the schematic |
-| Bias start-up to 1% of final current, slow supply ramp and power-down release | at most 5 | 1.2224 | us | ff_hot | 0.8637 | 1.2224 | met on the schematic |
+| -3 dB bandwidth, 10 pF on each output | at least 250 | 805.94 | kHz | ss_cold | 805.94 | 1184.6 | met on the schematic |
+| Phase margin of the differential loop | at least 60 | 87.513 | deg | ff_hot | 87.513 | 88.351 | met on the schematic |
+| Phase margin of the common-mode loop | at least 45 | 55.962 | deg | ff_hot | 55.962 | 66.509 | met on the schematic |
+| Phase margin of the input transconductor's local loop | at least 45 | 91.504 | deg | ss_cold | 91.504 | 92.419 | met on the schematic |
+| Phase margin of the feedback transconductor's local loop | at least 45 | 84.932 | deg | ff_hot | 84.932 | 85.968 | met on the schematic |
+| Bias start-up to 1% of final current, slow supply ramp and power-down release | at most 5 | 1.2221 | us | ff_hot | 0.8612 | 1.2221 | met on the schematic |
 | Active current from the 3.3 V supply | at most 700 | 366.05 | uA | tt | 366.05 | 366.05 | met on the schematic |
-| Power-down current from the analog supply | at most 1000 | 53.388 | nA | ff_hot | 26.505 | 53.388 | met on the schematic |
+| Power-down current from the analog supply | at most 1000 | 53.762 | nA | ff_hot | 26.511 | 53.762 | met on the schematic |
 | Retention leakage of the offset-search logic, worst flow corner (reported) | no limit | 173 | nW | tt | 173 | 173 | measured (stretch) |
 | Input-referred noise density at 1 kHz from .noise (stretch) | at most 40 | 217.32 | nV/rtHz | tt | 217.32 | 217.32 | missed on the schematic (stretch) |
-| Model THD against the transistors, magnitude of the difference | at most 3 | 0.42584 | dB | ss_cold | 0.11592 | 0.42584 | met on the schematic |
+| Model THD against the transistors, magnitude of the difference | at most 3 | 0.44379 | dB | tt | 0.12303 | 0.44379 | met on the schematic |
 | Self-checking bench failures of the offset-search RTL | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the logic's flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.3632 | ns | tt | 0.3632 | 0.3632 | met |
 | Worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.0948 | ns | tt | 0.0948 | 0.0948 | met |
-| Recovery to 0.1% from a +-150 mV input overload and from outputs forced high | at most 10 | 2.1584 | us | ss_cold | 1.2495 | 2.1584 | met on the schematic |
-| Wake-up from power-down release to 0.1% settling, code forced to 0 and to 511, the later of the two | at most 10 | 4.5208 | us | ss_cold | 3.449 | 4.5208 | met on the schematic |
-| Input-referred offset with the code found at 27 C and held, largest of 27 C, -40 C, 85 C, 3.0 V and 3.6 V | at most 500 | 187.66 | uV | ff_hot sample 1 | 34.658 | 187.66 | met on the schematic |
+| Recovery to 0.1% from a +-150 mV input overload and from outputs forced high | at most 10 | 2.1775 | us | ss_cold | 1.2704 | 2.1775 | met on the schematic |
+| Wake-up from power-down release to 0.1% settling, code forced to 0 and to 511, the later of the two | at most 10 | 4.533 | us | ss_cold | 3.4553 | 4.533 | met on the schematic |
+| Input-referred offset with the code found at 27 C and held, largest of 27 C, -40 C, 85 C, 3.0 V and 3.6 V | at most 500 | 272.43 | uV | tt sample 6 | 20.639 | 272.43 | met on the schematic |
 | Bias block alone, awake: unit current at its ordinary operating point (Newton, gmin or source stepping, no transient start) | at least 2.5, at most 10 | 3.8621 | uA | ss_cold | 3.8621 | 6.6044 | met on the schematic |
+| DC loop gain of the differential loop in the model, Gm2's feedback transconductance over the summing stage's need | at least 66 | 93.091 | dB | ff_hot | 93.091 | 95.457 | met on the schematic |
 
 The ac, loops, noise and offset_held benches take their operating points from ngspice's transient start,
 because the whole amplifier's ordinary operating point fails at tt and ss_cold and lands with the
-comparator's latch balanced (852 uA) at ff_hot. Every analysis prints the point it solved (supply current,
-output common mode, ready, the comparator's decision nodes and the method) and a point outside those windows
-is refused, which answers signoff's note that such a point may float. offset_held reads three settled
-transients per draw instead (worst 157.7 uV at tt, -40 C; 184.5 uV at ss_cold, -40 C and 3.6 V; 187.7 uV at
-ff_hot, 85 C and 3.6 V). The bias block alone converges by the ordinary method at every corner (row
-bias_static_start). The model's THD is -100.1 dB at tt, -97.6 dB at ss_cold and -97.0 dB at ff_hot, against
--99.7, -97.2 and -96.8 dB from the transistors. The three planted faults were caught: the trim path's switch
-on the wrong gate by the gain row (8.63 V/V at ss_cold), the CMFB reference divider one unit short by the
-output swing row (1.76 V at ss_cold), and the search clearing the next bit by the logic bench (815 failures).
+comparator's latch balanced at ff_hot. Every analysis prints the point it solved (supply current, output
+common mode, ready, the comparator's decision nodes and the method) and a point outside those windows is
+refused. offset_held reads three settled transients per draw instead (worst 272.4 uV at tt, 238.7 uV at
+ss_cold and 227.0 uV at ff_hot). The bias block alone converges by the ordinary method at every corner (row
+bias_static_start). The model's loop gain reads 95.5, 94.6 and 93.1 dB at tt, ss_cold and ff_hot, and its THD
+lies 0.44, 0.44 and 0.12 dB from the transistors' -99.8, -97.3 and -96.9 dB. The four planted faults were
+caught: the trim path's switch on the wrong gate by the gain row (8.63 V/V at ss_cold), the CMFB reference
+divider one unit short by the output swing row (1.76 V at ss_cold) and by the model's loop-gain row (32.1 dB
+at ss_cold), and the search clearing the next bit by the logic bench (815 failures).
+
+With the core extracted with its wiring resistance (`make core-rc`, `runs/core_rc`, not part of CI) the gain
+reads 15.990 to 16.044 over 20 draws at each corner. On a 1 ms supply ramp (`make slow-ramp`,
+`runs/slow_ramp`, schematic core) the search runs between 2.81 and 3.04 V and the offset reads 67.9, 69.9 and
+68.2 uV once the supply has settled.
 
 The run's CPU time by bench, read from its run folders with `cpu-table` (each run's log time less its deck's
 time, with eight runs sharing eight cores):
 
 | Bench | Runs | Median min a run | Longest min | Total min |
 |---|---|---|---|---|
-| burst | 31 | 5.8 | 6.4 | 178.1 |
-| trim | 3 | 18.2 | 18.9 | 55.0 |
-| offset_held | 30 | 1.6 | 1.9 | 49.3 |
-| dc | 63 | 0.5 | 0.7 | 30.9 |
-| comp | 60 | 0.3 | 0.3 | 15.4 |
-| model (three corners, six decks each) | 18 | 0.1 | 3.3 | 11.0 |
-| loops | 3 | 3.2 | 3.9 | 9.8 |
-| wake_codes | 3 | 1.8 | 4.7 | 8.3 |
-| thd | 3 | 2.7 | 2.9 | 8.2 |
-| current | 3 | 1.5 | 1.6 | 4.6 |
-| startup | 3 | 1.3 | 1.4 | 3.9 |
-| overload | 3 | 1.2 | 1.5 | 3.9 |
-| ac | 3 | 0.8 | 1.8 | 3.3 |
-| faults cal_switch_gate_swapped and cmfb_reference_unit_short (dc) | 6 | 0.4 | 0.4 | 2.1 |
+| burst | 31 | 4.3 | 4.8 | 131.8 |
+| trim | 3 | 18.5 | 18.9 | 55.4 |
+| offset_held | 30 | 1.5 | 1.9 | 46.0 |
+| dc | 63 | 0.4 | 0.7 | 30.1 |
+| comp | 60 | 0.3 | 0.4 | 17.6 |
+| model (three corners, six decks each) | 18 | 0.1 | 3.0 | 10.5 |
+| loops | 3 | 2.7 | 5.0 | 10.4 |
+| thd | 3 | 3.1 | 3.1 | 9.0 |
+| faults (model loop gain, three corners) | 18 | 0.1 | 2.5 | 8.5 |
+| wake_codes | 3 | 1.6 | 4.5 | 7.7 |
+| overload | 3 | 1.3 | 1.3 | 3.7 |
+| ac | 3 | 0.9 | 1.8 | 3.4 |
+| startup | 3 | 0.8 | 0.9 | 2.4 |
+| faults (gain and output swing, dc) | 6 | 0.4 | 0.4 | 2.1 |
+| current | 3 | 0.6 | 0.8 | 1.9 |
 | noise | 1 | 0.7 | 0.7 | 0.7 |
-| bias_op | 3 | 0.0 | 0.0 | 0.0 |
-| all | | | | 384.6 |
+| bias_op and the core's ratio bench | 6 | 0.0 | 0.0 | 0.0 |
+| all | | | | 341.2 |
 
 The logic bench and the flow have no run deck, so the table does not see them. That is far over the 150
-core-minutes aimed at, and about 190 minutes of CI on a 2-core machine. The benches changed since the run of
-662acac (offset_held, loops, ac and noise) went from 18.2 to 63.1 core-minutes. The benches left as they were
-took 1.3 to 2 times their time there (burst 178.1 against 90.7, dc 30.9 against 17.7), and one dc run at tt
-alone on the same machine took 0.38 min against a median of 0.3 there, so part of the rise is the machine.
-The burst and the 512-code trim transient are still more than half of it.
+core-minutes aimed at, and about 170 minutes of CI on a 2-core machine, so the cost stays open in
+`signoff/pending` with the attempts to cut it in `doc/failures.rst`. The burst now runs with ngspice's usual
+time-step tolerance (trtol 7, which ngspice lowers to 1 when XSPICE devices are present), and the current and
+start-up benches cap their step at 100 and 200 ns instead of the print step. The burst and the 512-code trim
+transient are still more than half of the run.
 
 ## Running it
 
@@ -169,8 +176,9 @@ comes from `make layout`, which builds each device from the kit's PCells through
 (`$PYTHON_EXE`) and places and wires them with gdstk into `build/layout/cfia_core.gds`. Runs too long for CI
 are make targets whose output is committed in `runs/` with the command that made it, failures included:
 `make ratio` (R2/R1 over 200 draws), `make crossings` (each block's bench at the crossings of the supply,
-temperature and process ranges), `make slow-ramp` (the offset search on a 150 us supply ramp) and
-`make dac-compare` (the DAC drawn one device a bit against unit cells), `make model-bursts` (5000 wake-ups
+temperature and process ranges), `make slow-ramp` (the offset search on a 1 ms supply ramp at tt, ss_cold and
+ff_hot), `make core-rc` (the whole amplifier's gain over 20 draws a corner with the core extracted with its
+wiring resistance), `make dac-compare` (the DAC drawn one device a bit against unit cells), `make model-bursts` (5000 wake-ups
 of the model with the code held) and `make offset-search` (the model's offset search over 1000 drawn
 amplifiers). `make flow` runs the offset-search logic through the kit's OpenROAD flow, and
 `make plots RUN=build/signoff/cfia` writes the datasheet's results table and curves from a whole run. While
