@@ -423,6 +423,19 @@ XSPICE devices tighten the whole burst's time step
   stopped with a time step too small at 40.3 us. The same draw runs to its end with the pulse clock and
   trtol 7 (74.69 uV), so the clock stays a pulse.
 
+Triangle clock into the logic
+  The clock feeds only the logic's threshold bridge, so a triangle that crosses the threshold at the square
+  clock's instants was tried: two breakpoints a period instead of four, each followed by about a dozen small
+  steps. At tt, nominal draw, the burst took 132 s against 155 s (8761 time points against 12232, 49778
+  Newton iterations against 57799), with the offsets within 0.001 uV and the wake-up at 1.858 against 1.862
+  us. The burst's time splits as 12 s for the supply ramp and start-up (0 to 10 us), 9 s for the wait on
+  ready and the trim position (10 to 35 us), 50 s for the nine trials of the search (35 to 80 us), 22 s for
+  the first power-down and wake and 38 s for the second; each trial spends about 140 time points on its code
+  change and 170 on its strobe, within 0.1 us each. All 20 draws at ss_cold and at ff_hot ran with the same
+  figures as the pulse clock, but at tt draw 6 stopped with a time step too small at 36.57 us, in the first
+  strobe, while the comparator's SR latch was flipping (decision at 0.18 V, decision_b 4.7 mV above the
+  supply). The same draw runs to its end with the pulse clock, so the clock stays a pulse.
+
 Print step capping the time step
   ngspice caps the time step at the print step when a transient gives no maximum step. The comparator's
   strobes ran at 5 ns steps throughout, and the current and start-up benches at 20 ns and 50 ns. With a cap of
