@@ -27,8 +27,8 @@ $(LOGIC): logic/cfia_trim_sar.sv bench/cfia_trim_sar_cosim.sv
 	yosys -q -p "read_slang logic/cfia_trim_sar.sv; synth -top cfia_trim_sar; check -assert" -l build/logic/synth.log
 
 burst: build
-	@echo "burst at tt: the nominal run and 10 mismatch draws of about 4 CPU minutes each, so about 10 minutes"
-	@echo "on 8 cores and 25 on 2; signoff prints nothing until every run has ended"
+	@echo "burst at tt: the nominal run and 10 mismatch draws of 2 to 4 CPU minutes each, so 5 to 10 minutes"
+	@echo "on 8 cores and 12 to 25 on 2; signoff prints nothing until every run has ended"
 	$(SIGNOFF) sim signoff/cfia.toml burst --corner tt
 
 pytest:
@@ -38,7 +38,7 @@ pytest:
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: build
-	@echo "whole sign-off of $(CONFIGS) on $(JOBS) jobs: about 340 core-minutes (50 minutes on 8 cores), printed only at the end"
+	@echo "whole sign-off of $(CONFIGS) on $(JOBS) jobs: 160 to 340 core-minutes as the host goes (25 to 50 minutes on 8 cores), printed only at the end"
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: build pytest signoff

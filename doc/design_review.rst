@@ -25,7 +25,7 @@ are listed in ``signoff/pending``.
      - Comparator sized for 1.0 mV sigma (input devices of 128 um² each). A half-step DAC cell on one side during
        the search and dumped after it, so the held code's residual is centred. DNL and noise in the budget.
      - comp bench, comparator_offset over 20 draws a corner (0.61 mV sigma at tt, 0.70 mV at ff_hot); burst
-       offset_trimmed over 10 draws a corner (worst 118.2 uV, ss_cold, run of fffc7fc). ``make offset-search`` (``runs/offset_search``, model from 20 simulated draws at tt,
+       offset_trimmed over 10 draws a corner (worst 118.2 uV, ss_cold, run of b8b9246). ``make offset-search`` (``runs/offset_search``, model from 20 simulated draws at tt,
        extracted core): 1000 drawn amplifiers, worst 160.2 uV, none over 500 uV.
    * - R2
      - The search can run before vdd is usable: on a slow harvested ramp it ends near 1.5 V and keeps a random
@@ -34,7 +34,7 @@ are listed in ``signoff/pending``.
      - A ready flag from the bias block (bias running, vdd above about 2.7 V), synchronised in the logic. The
        search starts after 16 clocks of ready and restarts if ready falls before done.
      - The logic bench drops ready in the cal phase and after 1, 5 and 8 strobes, and checks that the search
-       restarts from the middle (logic_bench, 0 failures in the clean-clone run of fffc7fc). ``make slow-ramp``
+       restarts from the middle (logic_bench, 0 failures in the clean-clone run of b8b9246). ``make slow-ramp``
        (1 ms ramp, rst_n at 1.3 V, schematic core, ``runs/slow_ramp``): ready at 2.745, 2.719 and 2.818 V at
        tt, ss_cold and ff_hot, the first strobe after ready at each, 67.9, 69.9 and 68.2 uV after trim.
    * - R3
@@ -53,7 +53,7 @@ are listed in ``signoff/pending``.
        pd_request only after done.
      - Written into the RTL and run in the burst bench. The logic bench runs bursts of 20 and 30 us during the
        first search and after done, and checks that the search ends and the code holds (logic_bench, 0
-       failures in the clean-clone run of fffc7fc).
+       failures in the clean-clone run of b8b9246).
    * - R5
      - Level shifters were to be tested at 1.2 V while ss_cold sets vdd_logic to 1.08 V.
      - function and wake-up may pass in CI and fail on silicon
@@ -188,7 +188,7 @@ are listed in ``signoff/pending``.
      - dc prints ocm_error_mv, m3_vsd_min, fold_vsd_min and input_vsd_min. The trim bench gives no figure
        when its transient stops before its end.
      - dc at the three corners. At ss_cold ocm_error_mv reads 17.6 mV and the folding source keeps 0.25 V
-       at 0.6 V a side (dc bench at ss_cold, extracted core, the clean-clone run of fffc7fc).
+       at 0.6 V a side (dc bench at ss_cold, extracted core, the clean-clone run of b8b9246).
    * - C1
      - A code found at 27 C drifts at the temperature ends with the code held (carried from S3 and T5).
      - blocks offset_trimmed in use
@@ -214,7 +214,7 @@ are listed in ``signoff/pending``.
        device's source strap lands beside it, so 1.36 ohm of wiring is shared with the signal current, against
        68 to 102 ohm before. ``signoff/core.toml`` extracts the core with its resistance, and its ratio row
        reads four-wire from the feedback drains to the input sources: 16.011, 16.010 and 15.996 at tt, ss_cold
-       and ff_hot (fffc7fc). ``make core-rc`` (``runs/core_rc``, whole amplifier, core extracted with its
+       and ff_hot (b8b9246). ``make core-rc`` (``runs/core_rc``, whole amplifier, core extracted with its
        resistance, 20 draws a corner): gain 15.991, 15.990 and 15.993 at worst at tt, ss_cold and ff_hot, at
        most 16.044.
    * - U2
@@ -233,7 +233,7 @@ are listed in ``signoff/pending``.
      - ac and loops at the three corners, noise at tt, offset_held over 10 draws at each corner, with the
        method in each run's log; bias_static_start at the three corners. The ordinary method fails at tt and
        ss_cold and fails at ff_hot, so every figure comes from the transient start (clean-clone run of
-       fffc7fc: 970, 806 and 1185 kHz at tt, ss_cold and ff_hot, noise 217 nV/rtHz at tt, offset_held worst
+       b8b9246: 970, 806 and 1185 kHz at tt, ss_cold and ff_hot, noise 217 nV/rtHz at tt, offset_held worst
        272.4 uV at tt).
    * - U3
      - The planted fault that must move the model (the CMFB reference one unit short) is caught by the
@@ -241,8 +241,8 @@ are listed in ``signoff/pending``.
      - hides whether the model sees the circuit
      - model_loop_gain, a row of the project's own: the model's DC loop gain at least 66 dB, the loop's 0.05%
        share of the gain window. A second fault entry plants the same slip against it.
-     - model bench at the three corners: 95.5, 94.6 and 93.1 dB (fffc7fc). Under the fault the model reads
-       51.4 dB at tt and 32.1 dB at ss_cold (fault check of fffc7fc), and 92.7 dB at ff_hot, where the slip
+     - model bench at the three corners: 95.5, 94.6 and 93.1 dB (b8b9246). Under the fault the model reads
+       51.4 dB at tt and 32.1 dB at ss_cold (fault check of b8b9246), and 92.7 dB at ff_hot, where the slip
        shows in THD alone (-72.3 dB).
    * - U4
      - On a slow supply ramp the search can run below the 3.0 V floor (ready trips at 2.65 to 2.83 V).
@@ -258,8 +258,10 @@ are listed in ``signoff/pending``.
        and figures named "the run behind the README table" after the README moved to another run.
      - hides the state of coverage
      - Rewrite the state column and the notes from the runs that made their figures.
-     - Reading. The state column was reread row by row against the files and the clean-clone run of fffc7fc,
-       which is also the run behind the README and the datasheet. R4, R6, R7 and R8 said that built parts were
+     - Reading. The state column was reread row by row against the files and a clean-clone run of the same
+       circuits and benches on another machine. The run of b8b9246, behind the README and the datasheet, gave
+       the same table figure for figure (its spec table compared line by line with the README's), and the
+       rows now name it; only its times differ. R4, R6, R7 and R8 said that built parts were
        missing and now say what runs. The failure notes keep the figures of the runs they name, and their
        statements of the present state give that run's figures.
    * - U6
@@ -267,9 +269,10 @@ are listed in ``signoff/pending``.
        120-minute limit.
      - blocks landing on a 2-core machine
      - Cut the run to 150 core-minutes with every row, draw and corner kept.
-     - Open (cpu_budget in ``signoff/pending``): 341.2 core-minutes by ``cpu-table`` in the clean-clone run
-       of fffc7fc, 48 min 16 s on 8 cores, against 384.6 before (burst 131.8 against 178.1). The attempts are
-       in ``doc/failures.rst`` under Simulation cost.
+     - Open (cpu_budget in ``signoff/pending``): 161.6 core-minutes by ``cpu-table`` in the clean-clone run
+       of b8b9246, 23 min 34 s on 8 cores. The same benches took 341.2 core-minutes on another 8-core machine,
+       against 384.6 there before trtol 7 in the burst and the step caps (burst 131.8 against 178.1). The
+       attempts are in ``doc/failures.rst`` under Simulation cost.
    * - U7
      - The loops bench read each local loop by Blackman's formula with a 1 F capacitor switched onto M3's
        gate between two ac runs. A transient start begins that capacitor at zero, so the held run could sit at
@@ -281,4 +284,4 @@ are listed in ``signoff/pending``.
        in every ac run, as for the common-mode loop. Each run's point is checked as in U2.
      - loops at the three corners: the seven points of each corner agree, and the local loops read 91.5 to
        92.4 degrees (Gm1) and 84.9 to 86.0 degrees (Gm2), crossing at 17.6 to 32.4 MHz (clean-clone run of
-       fffc7fc).
+       b8b9246).

@@ -155,7 +155,7 @@ Operating point in the zero-current state
 Supply current read 9.8 mA
   The first current bench measured the supply that also excites the 350 ohm bridge. The amplifier's own current
   is now read through a 0 V source in its supply pin: 352 uA active and 52 nA in power-down at tt then, and
-  366.05 uA and 33.6 nA in the clean-clone run of fffc7fc.
+  366.05 uA and 33.6 nA in the clean-clone run of b8b9246.
 
 DC sweeps stalled under mismatch and at ss_cold
   The dc and trim benches first swept the input and the code as DC analyses. At ss_cold and in most mismatch
@@ -255,7 +255,7 @@ Transient start blows up to nan
   Newton and gmin stepping from its end point met a singular matrix, and a short transient start from an op
   solution landed 35 uA away. After the core's redraw with Kelvin straps, which changed only its wiring
   capacitance on this extraction, the 30 ns start stopped at ff_hot in the ac and loops benches of the whole
-  run of 9e1cb11. A scan of the ac deck (nominal draw, 30 us start, 10 us ramp) found no step that lands at
+  clean-clone run that followed it. A scan of the ac deck (nominal draw, 30 us start, 10 us ramp) found no step that lands at
   all three corners. 30 ns landed at tt and ss_cold, 33 ns at tt and ff_hot, 35 ns at tt alone, 40 ns at tt
   and ff_hot, 45 ns at tt and ss_cold and 60 ns at ss_cold alone, and 20, 25 and 50 ns stopped at ff_hot,
   the only corner where they were tried. A 50 us start or a 6 us ramp at 30 ns stopped at ff_hot too. The
@@ -327,7 +327,7 @@ Time step too small just after the supply ramp at ss_cold
   5 us supply ramp ended, with ngspice naming the bridge node. The supply had a dc value and a ramp from zero,
   so ngspice solved the initial point at full supply and then stepped the supply to zero at t = 0. With every
   transient now started by uic from zero supply the THD run at ss_cold runs to its end (-93.6 dB in the whole
-  run of 6c5e2f7, -97.3 dB in the clean-clone run of fffc7fc, extracted core). The dc run's stop came back only with a start-up straight
+  run of 6c5e2f7, -97.3 dB in the clean-clone run of b8b9246, extracted core). The dc run's stop came back only with a start-up straight
   into overload, described above.
 
 Drawn core
@@ -379,7 +379,7 @@ Model THD 3 dB better than the transistors
   about 30 degrees: the local loops' finite bandwidth. A sine record of the summing stage in a linear feedback
   loop gave a third harmonic about a third of the core's, in a phase that adds. Both records now give the
   harmonics, and the model reads -100.2 dB at tt (0.44 dB from the transistors), -97.7 dB at ss_cold (0.44 dB)
-  and -97.0 dB at ff_hot (0.12 dB), model bench at each corner in the clean-clone run of fffc7fc.
+  and -97.0 dB at ff_hot (0.12 dB), model bench at each corner in the clean-clone run of b8b9246.
 
 Model held Gm2 at a guessed output common mode
   A first sweep held Gm2's gates at 1.0 V. The third harmonic moved by 8.7 dB between 0.9 and 1.1 V, because the
@@ -419,7 +419,7 @@ XSPICE devices tighten the whole burst's time step
   0.0001%, and the wake-up read 2.386 us against 2.406 us, and 2.410 us with trtol 1 and reltol 1e-5, so the
   settling time carries about 1% of time-step error, against a limit four times the figure. The clock was
   also tried as a 1 MHz sine into the logic's bridge, which sets no breakpoints where a pulse's edges hold the
-  step small twice a microsecond. That took 250 s at tt, but in the whole run of 9e1cb11 draw 8 at ff_hot
+  step small twice a microsecond. That took 250 s at tt, but in the clean-clone run with that clock draw 8 at ff_hot
   stopped with a time step too small at 40.3 us. The same draw runs to its end with the pulse clock and
   trtol 7 (74.69 uV), so the clock stays a pulse.
 
@@ -440,7 +440,7 @@ Print step capping the time step
   ngspice caps the time step at the print step when a transient gives no maximum step. The comparator's
   strobes ran at 5 ns steps throughout, and the current and start-up benches at 20 ns and 50 ns. With a cap of
   50 ns the comparator bench took half the time and every decision stayed (two draws at ss_cold and at
-  ff_hot), but in the whole run of 9e1cb11 draw 10 at ff_hot stopped with a time step too small at its second
+  ff_hot), but in the clean-clone run with that cap draw 10 at ff_hot stopped with a time step too small at its second
   strobe, so the comparator keeps 5 ns. The current bench at 100 ns took 38 s against 98 s and read 366.050 uA and 33.637 nA against
   366.050 uA and 33.647 nA, and the start-up bench at 200 ns took 54 s against 82 s and read 1.2040 us against
   1.2043 us (tt, nominal). The wake-up and overload benches at 100 ns moved their settling times by 1.8% and

@@ -58,9 +58,9 @@ node's power-down request and the code is held until the next reset.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` of commit fffc7fc on a clean clone, with an empty HOME, on an
-8-core machine with nothing else running. It took 48 min 16 s, of which `signoff run signoff/cfia.toml` spent
-2524 s in its spec check. The figures are transistor simulations with the drawn core (`cfia_core`) from its
+Every figure below comes from one `bash .ci/run` of commit b8b9246 on a clean clone, with an empty HOME, on an
+8-core machine with nothing else running. It took 23 min 34 s, of which `signoff run signoff/cfia.toml` spent
+1192 s in its spec check and 193 s in its fault check. The figures are transistor simulations with the drawn core (`cfia_core`) from its
 extracted layout (capacitance only) and every other block from its schematic with estimated wire loads.
 Signoff's own status column calls that "on the schematic", because most blocks are. The model rows come from
 the Python model at each corner, and the logic and flow rows from Icarus and OpenROAD. The table is the run's
@@ -130,31 +130,33 @@ time, with eight runs sharing eight cores):
 
 | Bench | Runs | Median min a run | Longest min | Total min |
 |---|---|---|---|---|
-| burst | 31 | 4.3 | 4.8 | 131.8 |
-| trim | 3 | 18.5 | 18.9 | 55.4 |
-| offset_held | 30 | 1.5 | 1.9 | 46.0 |
-| dc | 63 | 0.4 | 0.7 | 30.1 |
-| comp | 60 | 0.3 | 0.4 | 17.6 |
-| model (three corners, six decks each) | 18 | 0.1 | 3.0 | 10.5 |
-| loops | 3 | 2.7 | 5.0 | 10.4 |
-| thd | 3 | 3.1 | 3.1 | 9.0 |
-| faults (model loop gain, three corners) | 18 | 0.1 | 2.5 | 8.5 |
-| wake_codes | 3 | 1.6 | 4.5 | 7.7 |
-| overload | 3 | 1.3 | 1.3 | 3.7 |
-| ac | 3 | 0.9 | 1.8 | 3.4 |
-| startup | 3 | 0.8 | 0.9 | 2.4 |
-| faults (gain and output swing, dc) | 6 | 0.4 | 0.4 | 2.1 |
-| current | 3 | 0.6 | 0.8 | 1.9 |
-| noise | 1 | 0.7 | 0.7 | 0.7 |
+| burst | 31 | 1.9 | 2.1 | 57.9 |
+| trim | 3 | 9.1 | 9.2 | 27.1 |
+| offset_held | 30 | 0.7 | 0.9 | 22.3 |
+| dc | 63 | 0.2 | 0.3 | 13.5 |
+| comp | 60 | 0.2 | 0.2 | 10.2 |
+| loops | 3 | 1.3 | 2.5 | 5.1 |
+| model (three corners, six decks each) | 18 | 0.1 | 1.4 | 5.2 |
+| faults (model loop gain, three corners) | 18 | 0.1 | 1.5 | 5.2 |
+| thd | 3 | 1.3 | 1.3 | 4.0 |
+| wake_codes | 3 | 0.8 | 2.3 | 3.9 |
+| overload | 3 | 0.6 | 0.7 | 1.9 |
+| ac | 3 | 0.5 | 0.9 | 1.8 |
+| startup | 3 | 0.4 | 0.4 | 1.2 |
+| faults (gain and output swing, dc) | 6 | 0.2 | 0.3 | 1.2 |
+| current | 3 | 0.3 | 0.3 | 0.9 |
+| noise | 1 | 0.4 | 0.4 | 0.4 |
 | bias_op and the core's ratio bench | 6 | 0.0 | 0.0 | 0.0 |
-| all | | | | 341.2 |
+| all | | | | 161.6 |
 
-The logic bench and the flow have no run deck, so the table does not see them. That is far over the 150
-core-minutes aimed at, and about 170 minutes of CI on a 2-core machine, so the cost stays open in
-`signoff/pending` with the attempts to cut it in `doc/failures.rst`. The burst now runs with ngspice's usual
-time-step tolerance (trtol 7, which ngspice lowers to 1 when XSPICE devices are present), and the current and
-start-up benches cap their step at 100 and 200 ns instead of the print step. The burst and the 512-code trim
-transient are still more than half of the run.
+The logic bench and the flow have no run deck, so the table does not see them. The same benches cost 341.2
+core-minutes in an earlier clean-clone run on another 8-core machine (burst 4.3 minutes a run against 1.9
+here), so the figure follows the host by a factor of two. It is over the 150 core-minutes aimed at on both,
+so the cost stays open in `signoff/pending` with the attempts to cut it in `doc/failures.rst`. On a 2-core
+machine like this one the run would take about 81 minutes; on the slower one, about 170. The burst runs with
+ngspice's usual time-step tolerance (trtol 7, which ngspice lowers to 1 when XSPICE devices are present), and
+the current and start-up benches cap their step at 100 and 200 ns instead of the print step. The burst and the
+512-code trim transient are still more than half of the run.
 
 ## Running it
 
